@@ -1,0 +1,40 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM_DIR ?= xschem
+BUILD_DIR ?= build
+
+.PHONY: schematic netlist rebuilt layout views design test signoff
+
+schematic:
+	$(PYTHON) -m gelric write --folder $(XSCHEM_DIR)
+
+netlist: $(BUILD_DIR)/lpf_ota.spice
+
+# xschem can exit 1 with no netlist where HOME has no .xschem; undo in memory lets runs overlap.
+# xschem exits 0 on a missing symbol, so the netlist is checked before it replaces the old one.
+$(BUILD_DIR)/lpf_ota.spice: $(XSCHEM_DIR)/lpf_ota.sch $(XSCHEM_DIR)/lpf_ota.sym
+	mkdir -p $(BUILD_DIR) "$$HOME/.xschem"
+	PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD_DIR) -N lpf_ota.spice.tmp $(XSCHEM_DIR)/lpf_ota.sch
+	grep -q '^\.subckt lpf_ota ' $@.tmp
+	! grep -E 'IS MISSING|^\.(include|lib|end)( |$$)' $@.tmp
+	mv $@.tmp $@
+
+rebuilt:
+	$(PYTHON) -m gelric write --folder $(BUILD_DIR)/xschem
+
+layout:
+	$(MAKE) -f layout/Makefile
+
+views: netlist layout rebuilt
+
+design: netlist
+	$(PYTHON) -m gelric run ota_ac
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	signoff run signoff/lpf.toml

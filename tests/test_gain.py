@@ -1,0 +1,59 @@
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gelric import corners, openloop, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "lpf_ota.spice"
+
+
+def schematic_netlist(tmp_path):
+    home = tmp_path / "home"
+    home.mkdir()
+    subprocess.run(["make", "-s", "netlist", f"BUILD_DIR={tmp_path / 'build'}"], cwd=ROOT,
+                   env={**os.environ, "HOME": str(home)}, check=True)
+    return (tmp_path / "build" / "lpf_ota.spice").read_text()
+
+
+def test_probe_gain_equals_open_loop_slope(tmp_path):
+    cells = schematic_netlist(tmp_path)
+    corner = corners.load()["tt"]
+    text = spice.bench(ROOT / "benches" / "ota_ac.sp", cells, corner, tmp_path / "ota_ac")
+    probe = spice.values(text)["gain_mid_db"]
+    slope = openloop.gain_db(cells, corner, tmp_path / "openloop")
+    assert openloop.agree_db(probe, slope), f"probe {probe:.3f} dB, open-loop slope {slope:.3f} dB"
+
+
+def straight(gain, offset=20e-6, points=401, span=1e-3):
+    vid = np.linspace(-span, span, points)
+    return vid, np.clip(gain * (vid - offset), -1.6, 1.6)
+
+
+def test_slope_of_a_clipped_line():
+    vid, vod = straight(9000)
+    assert openloop.slope_at_zero(vid, vod) == pytest.approx(9000, rel=1e-6)
+
+
+def test_falling_transfer_is_refused():
+    vid, vod = straight(9000)
+    with pytest.raises(openloop.MeasureError, match="exchanged"):
+        openloop.slope_at_zero(vid, -vod)
+
+
+@pytest.mark.parametrize("record", [([], []), ([0.0] * 3, [0.0] * 3), (np.linspace(-1, 1, 9), [np.nan] * 9),
+                                    (np.linspace(-1e-3, 1e-3, 50), np.full(50, 1.6))])
+def test_garbled_or_dead_records_are_refused(record):
+    with pytest.raises(openloop.MeasureError):
+        openloop.slope_at_zero(*record)
+
+
+@pytest.mark.parametrize("first, second, agreed", [(80.0, 80.49, True), (80.0, 80.51, False), (80.51, 80.0, False),
+                                                   (80.0, 79.49, False), (79.49, 80.0, False), (80.0, None, False),
+                                                   (math.nan, 80.0, False)])
+def test_agreement_within_half_a_decibel(first, second, agreed):
+    assert openloop.agree_db(first, second) is agreed

@@ -1,0 +1,36 @@
+# gelric
+
+gelric sizes and verifies the active differential switched-capacitor low-pass filter of the enhanced sigma-delta loop of a wearable ECG/EEG converter on IHP SG13G2. It sizes the filter's OTA from gm/ID tables, writes the xschem schematics and ngspice testbenches, runs them in batch across corners, and (in later releases) identifies the filter's gain and pole, picks the trim code per corner and emits the coefficients of the digital model. The cells `lpf_ota`, `lpf_cmfb` and `lpf` are drawn in xschem and laid out by Magic Tcl generators.
+
+## Commands
+
+The main job on the built-in design (netlist the schematic, then run every bench across the five corners):
+
+    make design
+
+The tests:
+
+    make test
+
+Sign-off of the cells, with layouts built from source:
+
+    make signoff
+
+`make views` builds the netlist, the layout and the regenerated schematic into `build/`. `python3 -m gelric write` regenerates `xschem/lpf_ota.sch` and `.sym` from `design/lpf_ota.sizes.toml`.
+
+## Tools
+
+The project needs Python 3.11 with numpy, scipy, pandas and pytest (`requirements.txt`), ngspice, xschem, Magic, KLayout and the IHP SG13G2 kit in `$PDK_ROOT`, and the sign-off command `signoff`. Only a run of `signoff run signoff/lpf.toml` whose last line is `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| gelric/ | the Python package |
+| design/ | sizes that the schematic, the layout and the benches read |
+| xschem/ | schematics and symbols |
+| layout/ | Magic Tcl generators |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | reference manual |
+| tests/ | tests, cases/ (own inputs), fixtures/ (from elsewhere), faults/ (patches) |
