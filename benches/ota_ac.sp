@@ -1,5 +1,7 @@
 ota_ac: differential loop gain of lpf_ota in the p2 network of the filter
 .param vdd=3.3 vcm=1.65 vcmi=1.2 vod=0
+.csparam cm_out={vcm}
+.csparam cm_in={vcmi}
 .param c1=13.8p c2=1.381p c3=0.345p cload=0.5p rdc=1e9 kcm=2
 
 vdd vdd 0 {vdd}
@@ -40,16 +42,23 @@ let margin = vector(5)
 let unity = vector(5)
 let product = vector(5)
 let index = 0
-let worst_miss = 0
 foreach level -1.6 -0.8 0 0.8 1.6
   alterparam vod = $level
   reset
   op
+  * a stuck operating point can still show the wanted differential output at 0 V
   let miss = abs(v(obp) - v(obn) - $level)
+  let drift_out = abs((v(obp) + v(obn))/2 - cm_out)
+  let drift_in = abs((v(inp) + v(inn))/2 - cm_in)
   if miss > 0.01
     echo "Error: the output stands $&miss V from the wanted $level V"
   end
-  let worst_miss = vecmax(worst_miss) > miss ? vecmax(worst_miss) : miss
+  if drift_out > 0.025
+    echo "Error: the output common mode stands $&drift_out V from vcm at $level V"
+  end
+  if drift_in > 0.025
+    echo "Error: the input common mode stands $&drift_in V from vcmi at $level V"
+  end
 
   * voltage injection
   alter @vtp[acmag] = 0.5

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import run, schematic, sizes, spice
+from . import corners, oppoint, run, schematic, sizes, spice
 
 
 def write(arguments):
@@ -16,6 +16,12 @@ def run_bench(arguments):
     columns = [name for name in FIGURES.get(arguments.bench, ()) if name in table] or list(table)
     print(table[columns].to_string(float_format=lambda value: f"{value:.4g}"))
     table.to_csv(Path(arguments.out) / f"{arguments.bench}.csv")
+
+
+def operating_point(arguments):
+    corner = (corners.load() | corners.CROSSINGS)[arguments.corner]
+    table = oppoint.table(Path(arguments.netlist).read_text(), corner, Path(arguments.out) / "op" / corner.name)
+    print(table.to_string(float_format=lambda value: f"{value:.3g}"))
 
 
 FIGURES = {"ota_ac": ("gain_db", "gain_mid_db", "pm_deg", "ugf_mhz", "gbw_mhz")}
@@ -36,6 +42,12 @@ def main():
     command.add_argument("--corner", action="append", help="one corner or crossing; repeat for more (default: the five corners)")
     command.add_argument("--out", default="build/run")
     command.set_defaults(run=run_bench)
+
+    command = commands.add_parser("op", help="operating point of every OTA device at the nominal output")
+    command.add_argument("--netlist", default="build/lpf_ota.spice")
+    command.add_argument("--corner", default="tt", choices=list(corners.load() | corners.CROSSINGS))
+    command.add_argument("--out", default="build/run")
+    command.set_defaults(run=operating_point)
 
     arguments = parser.parse_args()
     try:

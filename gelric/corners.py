@@ -33,6 +33,7 @@ CROSSINGS = {
     "ss_cold": crossing("ss_cold", "ss", 3.3, -40),
     "ff_hot_low": crossing("ff_hot_low", "ff", 3.135, 85),
     "ss_hot_low": crossing("ss_hot_low", "ss", 3.135, 85, "wcs", "wcs"),
+    "fs_hot_low": crossing("fs_hot_low", "fs", 3.135, 85),
     "ss_bcs": crossing("ss_bcs", "ss", 3.3, 85, "wcs", "bcs"),
     "ff_wcs": crossing("ff_wcs", "ff", 3.3, -40, "bcs", "wcs"),
 }

@@ -29,6 +29,15 @@ def test_probe_gain_equals_open_loop_slope(tmp_path):
     assert openloop.agree_db(probe, slope), f"probe {probe:.3f} dB, open-loop slope {slope:.3f} dB"
 
 
+def test_stuck_operating_point_voids_the_run(tmp_path):
+    # a common-mode loop gain of 20 leaves sf_cold's operating point stuck with the inputs near 1.66 V
+    cells = schematic_netlist(tmp_path)
+    deck = (ROOT / "benches" / "ota_ac.sp").read_text().replace("kcm=2\n", "kcm=20\n")
+    assert "kcm=20" in deck
+    with pytest.raises(spice.SimulationError, match="input common mode stands"):
+        spice.bench_text(deck, cells, corners.load()["sf_cold"], tmp_path / "stuck")
+
+
 def straight(gain, offset=20e-6, points=401, span=1e-3):
     vid = np.linspace(-span, span, points)
     return vid, np.clip(gain * (vid - offset), -1.6, 1.6)

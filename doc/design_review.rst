@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before the first cell was built, and again from the specification alone. Each finding is kept here with its failing case, the fix that was taken and the test or run that covers it. Where the covering part is not built yet the row says so, and the part is listed in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Both cascodes at minimum length leave about 70 dB at the nominal output, above the 66 dB of ``ota_gain``, so the fault ``cascode_min_length`` is not caught.
+     - high
+     - ``ota_gain`` is the least gain over -1.6 V to +1.6 V differential output. The design is not weakened.
+     - The ``cascode_min_length`` fault entry. On the schematic netlist the patched OTA keeps 70.7 dB (ss_hot) to 71.8 dB (ff_cold) at the ends of the swing, so the fault is still not caught. It stays in the configuration and is listed in ``signoff/pending`` as a miss with these figures. The gelric prediction of the patched gain comes with the sizing tool (not built yet).
+   * - R2
+     - A one-pole fit of the common-mode step misreads a 64.5 dB sample as 60.2 dB.
+     - high
+     - The common-mode gain is fitted over periods 40 to 60 with the pole held at the sample's differential pole.
+     - Identification tests against ideal-element filters of known CMRR. Not built yet.
+   * - R3
+     - A settling measure against the output's own end value passes a dead output, so ``cmfb_sense_crossed`` is missed.
+     - high
+     - ``settle`` reports the whole phase (490 ns) when the step ends more than 1 % from 1.6 V, and prints ``step_v`` and ``vocm_v``.
+     - The ``settle`` bench with its flat, railed and 1.1 % short records, and the ``cmfb_sense_crossed`` fault. Not built yet.
+   * - R4
+     - The first budgets need 47 minutes of simulation on two cores before extraction and faults.
+     - high
+     - Budgets in core-seconds for two cores, shorter ``cmrr`` and ``dctf`` runs, and a measured cost per ``cmrr`` sample before the bench is fixed.
+     - ``.ci/run`` prints the time of each stage. The ``cmrr`` sample cost is not measured yet.
+   * - R5
+     - The CMRR budget left out the imbalance of the switched top-plate nets and the OTA's own CMRR.
+     - medium
+     - 4 x 4 um units, a three-term budget and a check of the extracted net balance (0.2 fF).
+     - The net balance check with its tests. Not built yet.
+   * - R6
+     - Identification at default tolerances reads G 0.17 % low.
+     - medium
+     - ``reltol = 1e-4`` in ``signoff/lpf.toml`` and in every gelric run.
+     - ``[spice] options`` in ``signoff/lpf.toml`` and ``gelric.spice.OPTIONS``. The reference-run test of the fit is not built yet.
+   * - R7
+     - An absolute trim error hides a sign error of the prediction.
+     - medium
+     - ``trim`` also prints the signed ``trim.gain``.
+     - Prediction check tests. Not built yet.
+   * - R8
+     - A network of capacitors and switches cannot invert, so the common-mode feedback cannot be crossed as first described.
+     - medium
+     - The fault exchanges vcm and vbcm on the refresh capacitors. ``lpf_ota`` brings out ``vbcm`` for this.
+     - The ``cmfb_sense_crossed`` fault. Not built yet.
+   * - R9
+     - LVS merges parallel capacitors within 1 %, so a missing unit passes once C2 holds more than 100 units.
+     - low
+     - C2 holds 54 units, and the layout check compares unit counts per half.
+     - ``c2_unit_deleted`` and ``c2_unit_deleted_array``. Not built yet.
+   * - R10
+     - Capacitor values, the code-8 claim and the slew time were wrong.
+     - low
+     - Values from gelric's capacitor table, the fixed count chosen for a mid-range code, a 28 uA tail with 14 uA cascode branches.
+     - The capacitor table test and the ``settling`` row. Not built yet.
+
+Second review of the plan
+-------------------------
+
+Three cases were raised from the plan and the specification without simulation. Each was worked with a short run. An ideal-element model of the filter (ideal switches, ideal capacitors in the plan's ratios, a voltage-controlled source of gain 1e4 with the OTA's polarity, the plan's phase table at 1 MHz) served for the first two, since ``lpf`` is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - case
+     - finding and rule
+     - status
+   * - S1
+     - The digital model has the opposite sign to the filter while every row passes, because G is taken as (y_inf - y_0)/step without a sign convention.
+     - Held. G is defined as -(voutp - voutn)/(vinp - vinn) at DC in the trim bench, the prediction and the coefficients. The ideal model gives -(Vo/Vi1) = +3.998, a pole of 0.97560 (alpha 39.98), and agreement of F(z) with F'(z) = -b z^-1/(1 - a z^-1), b = G/(1 + alpha), a = alpha/(1 + alpha), only when the C2 of the vinp half drives the OTA input whose feedback comes from outn (that is, inp). The other wiring gives G = -4 and a trim error near 200 %.
+     - Not built. The rule is part of the ``lpf`` description in ``doc/lpf_ota.rst`` and the case is listed in ``signoff/pending``. A test comparing the step response of F' with the simulated filter, sign included, comes with identification.
+   * - S2
+     - No bench toggles fb with unequal references, so an inverted or dead DAC path passes every row.
+     - Held. fb high puts vrefp on the C2 of the vinp half and vrefn on the other half. In the ideal model a 0.1 V reference difference with fb high gives the same output as Vi1 = 0.1 V with the opposite sign, and fb low doubles it when Vi1 = Vi2. The same model shows that the fb bit held through p2 reaches the output at the end of that same p2, so the loop model must index fb accordingly.
+     - Not built. A bench with unequal references at both fb levels, checking the Vi2 gain and sign against Vi1, is listed in ``signoff/pending``.
+   * - S3
+     - The crossings would run only the shortest benches (powerdown for ``lpf``, noise for ``lpf_ota``), which test neither gain nor settling.
+     - Held. The crossings run ``ota_ac`` and ``settle`` for ``lpf_ota`` and ``lpf_cmfb``, and ``dctf`` and one ``cmrr`` sample for ``lpf``, each against its binding limit. The review of the bench found the plan's crossing list too short for the output swing (see C2 below), so ``ota_ac`` also runs at ss and fs at 85 C and 3.135 V.
+     - ``ota_ac`` at seven crossings, recorded in ``doc/lpf_ota.rst``. ``settle``, ``dctf`` and ``cmrr`` at the crossings are listed in ``signoff/pending``.
+
+Review of the first cell's changes
+----------------------------------
+
+The loop-gain testbench and the details that the plan leaves open in ``lpf_ota`` were reviewed by a reviewer who had no part in them, with short ngspice runs at the worst corners. Only faults shown by a failing case are listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - The first wording of the sign rule placed the C2 of the vinp half on the OTA input fed back from outp, which gives G = -4 in the ideal model.
+     - The rule now names the input fed back from outn (S1).
+     - The F' step-response test, not built yet.
+   * - C2
+     - An OTA whose PMOS cascode bias sits low (MP3 at L = 12 um) passes every corner and every crossing of the plan but fails ``ota_gain`` at ss and at fs, 85 C and 3.135 V (65.78 dB and 65.83 dB), with M9b 0.39 V out of saturation at +1.6 V.
+     - The crossings of ``ota_ac`` include ss and fs at 85 C and 3.135 V. MP3 was widened from 1.0 um to 1.5 um, which moves the cascode bias up and raises the least gain at ss, 85 C and 3.135 V from 74.68 dB to 75.56 dB on the schematic netlist.
+     - ``gelric.corners.CROSSINGS`` and the crossing runs in ``doc/lpf_ota.rst``.
+   * - C3
+     - With a common-mode loop gain of 20 at sf_cold the operating point is stuck with the inputs at 1.656 V. At the 0 V level the differential output is still 0 V, so a check on the differential output alone passes it, and gain_mid_db, ugf_mhz and gbw_mhz come from the stuck point.
+     - ``ota_ac`` also voids the run when the input or output common mode stands more than 25 mV from vcmi or vcm at any level.
+     - ``tests/test_gain.py``, which plants the loop gain of 20 at sf_cold and expects the run to be voided.
+   * - C4
+     - With pd high the vdd current of the OTA is 0.29 nA (ff, 85 C), but the 2 uA reference fed from vdd is sunk by the power-down switch, so a bench that feeds ibias from vdd reads 2.0003 uA against the 50 nA stretch row.
+     - The ``powerdown`` bench will feed ibias from a source of its own and count only the vdd current.
+     - The ``powerdown`` bench, not built yet.
+
+Checked and holding: 1 Gohm in the DC path instead of 1 Tohm leaves gain_db, pm_deg, ugf and gbw unchanged to five digits (a run with 1e15 ohm at AC only); the gain read at 1 Hz agrees with the open-loop DC slope within 0.01 dB at 0 V and 0.09 dB at +/-1.6 V; the common-mode error of the bench's loop gain of 2 is at most 7.6 mV and moves gain_db by at most 0.07 dB; the OTA returns to its operating point within 0.8 us after pd falls; the tail cascode stays in saturation up to an input common mode of 1.79 V at ss, -40 C and 3.135 V. Not checked: 3.465 V, offset and mismatch, noise, and every bench of ``lpf_cmfb`` and ``lpf``.

@@ -1,0 +1,32 @@
+# works as make -C layout and as make -f layout/Makefile from the root
+HERE := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ROOT ?= $(abspath $(HERE)/..)
+BUILD ?= $(ROOT)/build
+SIZES ?= $(ROOT)/design/lpf_ota.sizes.toml
+PDK_ROOT ?= /opt/pdk
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+
+.PHONY: all drc clean
+
+all: $(BUILD)/lpf_ota.gds
+
+# magic carries on after a script error, so the log is read for it
+$(BUILD)/lpf_ota.gds: $(HERE)/lpf_ota.tcl $(HERE)/lib.tcl $(SIZES)
+	mkdir -p $(BUILD)
+	rm -f $@ $(BUILD)/lpf_ota.mag
+	cd $(BUILD) && SIZES=$(SIZES) BUILD=$(BUILD) $(MAGIC) $(HERE)/lpf_ota.tcl \
+		< /dev/null > $(BUILD)/lpf_ota.magic.log 2>&1
+	! grep -B2 -A2 "Error" $(BUILD)/lpf_ota.magic.log
+	test -s $@
+
+# magic's own rules, a quick check before the kit's deck
+drc: $(HERE)/lpf_ota.tcl $(HERE)/lib.tcl $(SIZES)
+	mkdir -p $(BUILD)
+	cd $(BUILD) && SIZES=$(SIZES) BUILD=$(BUILD) MAGIC_DRC=1 $(MAGIC) $(HERE)/lpf_ota.tcl \
+		< /dev/null > $(BUILD)/lpf_ota.magic.log 2>&1
+	grep -A20 "magic drc:" $(BUILD)/lpf_ota.magic.log
+	grep -q "magic drc: 0" $(BUILD)/lpf_ota.magic.log
+
+clean:
+	rm -f $(BUILD)/lpf_ota.gds $(BUILD)/lpf_ota.mag $(BUILD)/lpf_ota.magic.log

@@ -1,0 +1,638 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib.tcl]
+
+set sizes_path [expr {[info exists env(SIZES)] ? $env(SIZES) : "design/lpf_ota.sizes.toml"}]
+set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
+set sizes [lay::read_sizes $sizes_path]
+
+# spacings, in um
+set gap 0.5
+set ring_width 0.40
+set ring_gap 0.6
+set channel 1.8
+set well_margin 0.62
+set well_space 1.8
+
+# device table: kind, columns, gate net and side, rails
+array set kind {}
+array set columns {}
+array set gates {}
+array set rails {}
+proc device {name type device_columns gate side {device_rails {}}} {
+    global kind columns gates rails sizes
+    set fingers [lay::size $sizes $name ng]
+    if {$fingers != int($fingers)} {error "$name: ng must be whole"}
+    set fingers [expr {int($fingers)}]
+    set kind($name) $type
+    set columns($name) $device_columns
+    if {[llength $device_columns] != $fingers + 1} {
+        error "$name: [llength $device_columns] columns for $fingers fingers"
+    }
+    set gates($name) [lay::repeat [list $gate $side] $fingers]
+    set rails($name) $device_rails
+}
+
+proc fingers {name} {
+    global sizes
+    return [expr {int([lay::size $sizes $name ng])}]
+}
+
+proc span {name} {
+    global sizes gates
+    return [lay::row_width [lay::size $sizes $name l] [llength $gates($name)]]
+}
+
+proc fw {name} {
+    global sizes
+    return [lay::finger $sizes $name]
+}
+
+array set placed {}
+proc draw {name x0 y0 args} {
+    global kind columns gates rails sizes placed
+    set placed($name) [lay::mos $kind($name) $x0 $y0 [fw $name] [lay::size $sizes $name l] \
+        $columns($name) $gates($name) -rails $rails($name) {*}$args]
+    return $placed($name)
+}
+
+proc mirror {items} {
+    return [lreverse $items]
+}
+
+# top pmos row: gates on vbp below, sources up to the ring
+foreach {name drain} {M7a pa M7b pb M0 tailc} {
+    device $name p [lay::alternate vdd $drain [fingers $name]] vbp b [list $drain $drain]
+}
+foreach {name drain} {MP2 np2 MP4 np4 MP5 np5} {
+    device $name p [lay::alternate vdd $drain [fingers $name]] vbp b [list $drain]
+}
+
+# second pmos row: gates on vbpc above
+device M9a p [lay::alternate pa outn [fingers M9a]] vbpc t {pa outn pa outn}
+device M9b p [mirror [lay::alternate pb outp [fingers M9b]]] vbpc t {pb outp pb outp}
+device M0c p [lay::alternate tailc tail [fingers M0c]] vbpc t {tail tailc tail tailc}
+device MP2c p [lay::alternate np2 vbp [fingers MP2c]] vbpc t {np2 vbp}
+foreach {name source drain} {MP4c np4 vbnc MP5c np5 vbcm} {
+    device $name p [mirror [lay::alternate $source $drain [fingers $name]]] vbpc t [list $source $drain]
+}
+device MP3 p [lay::alternate vdd vbpc [fingers MP3]] vbpc t
+device MS5 p [lay::alternate vdd vbp [fingers MS5]] pdb t
+device MS6 p [mirror [lay::alternate vdd vbpc [fingers MS6]]] pdb t
+device MI1 p [lay::alternate vdd pdb [fingers MI1]] pd t
+
+# upper nmos row: gates on vbnc below, sources of the bias devices up to the ring
+device M5a n [lay::alternate fa outn [fingers M5a]] vbnc b {outn fa outn}
+device M5b n [mirror [lay::alternate fb outp [fingers M5b]]] vbnc b {outp fb outp}
+device MN4 n [lay::alternate vss vbnc [fingers MN4]] vbnc b
+foreach {name drain} {MI2 pdb MS1 ibias MS2 vbcm MS3 vbnc MS4 cmfb} {
+    device $name n [lay::alternate vss $drain [fingers $name]] pd b
+}
+
+# lower nmos row: gates on cmfb above, sources down to the ring
+device M3a n [lay::alternate vss fa [fingers M3a]] cmfb t {fa fa}
+device M3b n [mirror [lay::alternate vss fb [fingers M3b]]] cmfb t {fb fb}
+foreach {name drain} {MB1 ibias MB2 vbp} {
+    device $name n [lay::alternate vss $drain [fingers $name]] ibias t
+}
+device MB3 n [mirror [lay::alternate vss vbpc [fingers MB3]]] ibias t
+device MN5 n [lay::alternate vss vbcm [fingers MN5]] vbcm t
+
+# input pair: units of two fingers sharing a drain in ABBA order, a dummy at each end;
+# an odd number of units per side leaves the two centroids a fifth of a unit apart
+foreach name {M1a M1b} {
+    if {[fingers $name] % 2} {error "$name: the interdigitated pair needs an even ng"}
+}
+if {[fingers M1a] != [fingers M1b] || [fw M1a] != [fw M1b] \
+        || [lay::size $sizes M1a l] != [lay::size $sizes M1b l]} {
+    error "M1a and M1b must be the same size"
+}
+set units [expr {[fingers M1a] / 2}]
+set order {}
+for {set i 0} {$i < 2 * $units} {incr i} {
+    lappend order [expr {($i % 4 == 0 || $i % 4 == 3) ? "a" : "b"}]
+}
+set pair_columns {tail tail}
+set pair_gates {{tail t}}
+foreach unit $order {
+    if {$unit eq "a"} {
+        lappend pair_columns fa tail
+        lappend pair_gates {inp t} {inp t}
+    } else {
+        lappend pair_columns fb tail
+        lappend pair_gates {inn b} {inn b}
+    }
+}
+lappend pair_columns tail
+lappend pair_gates {tail t}
+set kind(pair) p
+set columns(pair) $pair_columns
+set gates(pair) $pair_gates
+set rails(pair) {tail fa fb tail fa fb tail}
+dict set sizes pair l [lay::size $sizes M1a l]
+dict set sizes pair ng [llength $pair_gates]
+dict set sizes pair w [expr {[fw M1a] * [llength $pair_gates]}]
+
+# row heights
+proc tallest {names} {
+    set most 0
+    foreach name $names {set most [expr {max($most, [fw $name])}]}
+    return $most
+}
+set row_p1 {MP5 MP4 M7a M0 M7b MP2}
+set row_p2 {MP5c MP4c M9a MI1 MS6 MS5 M0c MP3 M9b MP2c}
+set row_n1 {MS3 MS2 MS1 MI2 MS4 M5a MN4 M5b}
+set row_n2 {MB2 MB1 MN5 M3a M3b MB3}
+set row_inner {MI1 MS6 MS5}
+set switches {MS4 MI2 MS1 MS2 MS3}
+
+# room for the wiring above the switches, below the bias devices and above the power-down devices
+set n1_height [expr {max([tallest $row_n1], [tallest $switches] + 2.8)}]
+set n2_height [expr {max([tallest $row_n2], [tallest {MB1 MB2 MN5}] + 1.05)}]
+set p2_height [expr {max([tallest $row_p2], [tallest $row_inner] + 1.6)}]
+
+# x placement
+array set x0 {}
+proc place_right {name from} {
+    global x0 gap
+    set x0($name) [lay::g [expr {$from + $gap}]]
+    return [expr {$x0($name) + [span $name]}]
+}
+proc place_left {name from} {
+    global x0 gap
+    set x0($name) [lay::g [expr {$from - $gap - [span $name]}]]
+    return $x0($name)
+}
+proc right {name} {
+    global x0
+    return [expr {$x0($name) + [span $name]}]
+}
+proc middle {name} {
+    global x0
+    return [expr {$x0($name) + [span $name] / 2.0}]
+}
+
+# top pmos row, around M0
+set x0(M0) [lay::g [expr {-[span M0] / 2.0}]]
+place_left M7a $x0(M0)
+set x0(M7b) [lay::g [expr {-$x0(M7a) - [span M7b]}]]
+place_left MP4 $x0(M7a)
+place_left MP5 $x0(MP4)
+place_right MP2 [right M7b]
+
+# second pmos row: M9a and M9b under M7a and M7b unless the middle devices push them out
+set x0(M0c) [lay::g [expr {-[span M0c] / 2.0}]]
+set inner_gap 0.8
+set inner_left [expr {[span MI1] + [span MS6] + [span MS5] + 4 * $inner_gap}]
+set inner_right [expr {[span MP3] + 2 * $gap}]
+set inner [expr {max($inner_left, $inner_right)}]
+set edge [expr {min([middle M7a] + [span M9a] / 2.0, $x0(M0c) - $inner)}]
+set x0(M9a) [lay::g [expr {$edge - [span M9a]}]]
+set x0(M9b) [lay::g [expr {-$edge}]]
+set x [expr {[right M9a] + $inner_gap - $gap}]
+foreach name {MI1 MS6 MS5} {set x [expr {[place_right $name $x] + $inner_gap - $gap}]}
+set x0(MP3) [lay::g [expr {([right M0c] + $x0(M9b) - [span MP3]) / 2.0}]]
+set x0(MP4c) [lay::g [expr {min([middle MP4] - [span MP4c] / 2.0, $x0(M9a) - $gap - [span MP4c])}]]
+set x0(MP5c) [lay::g [expr {min([middle MP5] - [span MP5c] / 2.0, $x0(MP4c) - $gap - [span MP5c])}]]
+set x0(MP2c) [lay::g [expr {max([middle MP2] - [span MP2c] / 2.0, [right M9b] + $gap)}]]
+
+# input pair centred
+set x0(pair) [lay::g [expr {-[span pair] / 2.0}]]
+
+# upper nmos row: M5a under the outputs of M9a, MN4 between, switches to the left
+set x0(M5a) [lay::g [expr {[middle M9a] - [span M5a] / 2.0}]]
+set x0(M5b) [lay::g [expr {-[right M5a]}]]
+set x0(MN4) [lay::g [expr {-[span MN4] / 2.0}]]
+if {[right MN4] + $gap > $x0(M5b)} {error "MN4 does not fit between M5a and M5b"}
+set x [expr {$x0(M5a) - 0.5}]
+foreach name {MS4 MI2 MS1 MS2 MS3} {set x [place_left $name $x]}
+
+# lower nmos row: M3a under M5a, bias devices to the left and one to the right
+set x0(M3a) [lay::g [expr {min([middle M5a] - [span M3a] / 2.0, -$gap / 2.0 - [span M3a])}]]
+set x0(M3b) [lay::g [expr {-[right M3a]}]]
+set x $x0(M3a)
+foreach name {MN5 MB1 MB2} {set x [place_left $name $x]}
+place_right MB3 [right M3b]
+
+# y placement, bottom up
+set y 0.0
+set outer_bottom $y
+set nmos_ring_bottom [expr {$y + $ring_width + 0.4}]
+set y_n2_top [lay::g [expr {$nmos_ring_bottom + $ring_width + $ring_gap + $n2_height}]]
+set y_n1 [lay::g [expr {$y_n2_top + $channel}]]
+set nmos_ring_top [lay::g [expr {$y_n1 + $n1_height + $ring_gap}]]
+set tail_well_bottom [expr {$nmos_ring_top + $ring_width + $well_margin}]
+set tail_ring_bottom [expr {$tail_well_bottom + $well_margin}]
+set y_pair [lay::g [expr {$tail_ring_bottom + $ring_width + 0.3 + 0.52}]]
+set tail_ring_top [lay::g [expr {$y_pair + [fw M1a] + 0.52 + 0.3}]]
+set tail_well_top [expr {$tail_ring_top + $ring_width + $well_margin}]
+set vdd_well_bottom [expr {$tail_well_top + $well_space}]
+set vdd_ring_bottom [expr {$vdd_well_bottom + $well_margin}]
+set y_p2_top [lay::g [expr {$vdd_ring_bottom + $ring_width + $ring_gap + $p2_height}]]
+# a well tie between the pmos rows where they would stand too far from the ring (LU.a)
+set p_tie [expr {[tallest $row_p1] + $p2_height + $channel + 2 * $ring_gap > 34.0}]
+set y_p1 [lay::g [expr {$y_p2_top + $channel + ($p_tie ? 1.0 : 0.0)}]]
+set vdd_ring_top [lay::g [expr {$y_p1 + [tallest $row_p1] + $ring_gap}]]
+set vdd_well_top [expr {$vdd_ring_top + $ring_width + $well_margin}]
+set outer_top [expr {$vdd_well_top + $well_margin}]
+
+# start from an empty cell
+file mkdir $build
+foreach stale [list [file join $build lpf_ota.mag] lpf_ota.mag] {
+    file delete -force $stale
+}
+load lpf_ota -silent
+box values 0 0 0 0
+
+# draw the rows
+set ring_centre_top [expr {$vdd_ring_top + $ring_width / 2.0}]
+set ring_centre_p_bottom [expr {$vdd_ring_bottom + $ring_width / 2.0}]
+set ring_centre_n_top [expr {$nmos_ring_top + $ring_width / 2.0}]
+set ring_centre_n_bottom [expr {$nmos_ring_bottom + $ring_width / 2.0}]
+set y_inner [expr {$vdd_ring_bottom + $ring_width + $ring_gap + [tallest $row_inner]}]
+foreach name $row_p1 {
+    draw $name $x0($name) $y_p1 -extend [list vdd $ring_centre_top]
+}
+foreach name $row_p2 {
+    set y0 [expr {($name in $row_inner ? $y_inner : $y_p2_top) - [fw $name]}]
+    draw $name $x0($name) $y0 -extend [list vdd $ring_centre_p_bottom]
+}
+draw pair $x0(pair) $y_pair
+foreach name $row_n1 {
+    draw $name $x0($name) $y_n1 -extend [list vss $ring_centre_n_top]
+}
+foreach name $row_n2 {
+    draw $name $x0($name) [expr {$y_n2_top - [fw $name]}] -extend [list vss $ring_centre_n_bottom]
+}
+
+# geometry of the drawn devices
+proc column {name net {which first}} {
+    global placed
+    set xs [lay::columns_of $placed($name) $net]
+    if {$xs eq {}} {error "$name has no $net column"}
+    if {$which eq "first"} {return [lindex $xs 0]}
+    if {$which eq "last"} {return [lindex $xs end]}
+    set best [lindex $xs 0]
+    foreach x $xs {
+        if {abs($x - $which) < abs($best - $which)} {set best $x}
+    }
+    return $best
+}
+proc rails_y {name net} {
+    global placed
+    set ys {}
+    foreach rail [dict get $placed($name) rails] {
+        if {[lindex $rail 0] eq $net} {lappend ys [lindex $rail 1]}
+    }
+    if {$ys eq {}} {error "$name has no $net rail"}
+    return [lsort -real $ys]
+}
+proc rail_span {name net} {
+    global placed
+    foreach rail [dict get $placed($name) rails] {
+        if {[lindex $rail 0] eq $net} {return [lrange $rail 2 3]}
+    }
+    error "$name has no $net rail"
+}
+proc bar_box {name net} {
+    global placed
+    return [lay::bar $placed($name) $net]
+}
+proc bar_mid {name net} {
+    global placed
+    return [lay::bar_y $placed($name) $net]
+}
+proc bar_centre {name net} {
+    lassign [bar_box $name $net] left - right
+    return [mid $left $right]
+}
+proc geometry {name key} {
+    global placed
+    return [dict get $placed($name) $key]
+}
+proc inside {x span {margin 0.15}} {
+    lassign $span left right
+    return [expr {$x >= $left + $margin - 1e-6 && $x <= $right - $margin + 1e-6}]
+}
+proc mid {a b} {
+    return [lay::g [expr {($a + $b) / 2.0}]]
+}
+
+# metal1 strip joining the bars of a net across a row
+proc strip {names net {left {}} {right {}}} {
+    set low {}
+    set high {}
+    foreach name $names {
+        lassign [bar_box $name $net] xl yl xr yh
+        if {$left eq "" || $xl < $left} {set left $xl}
+        if {$right eq "" || $xr > $right} {set right $xr}
+        set low $yl
+        set high $yh
+    }
+    lay::rect m1 $left $low $right $high
+    return [mid $low $high]
+}
+
+# rails of a device carried sideways to x
+proc carry {name net x} {
+    foreach y [rails_y $name $net] {
+        lassign [rail_span $name $net] left right
+        lay::wire2 $y [expr {min($x, $left + 0.15)}] [expr {max($x, $right - 0.15)}]
+    }
+}
+
+# vertical metal3 with vias down at the given heights, running on to the ends;
+# lanes must keep apart where they run side by side
+set lanes {}
+proc clash {net x low high} {
+    global lanes
+    foreach other $lanes {
+        lassign $other other_net other_x other_low other_high reach
+        if {$reach eq ""} {set reach 0.55}
+        if {$other_net ne $net && abs($other_x - $x) < $reach && $low < $other_high + 0.55 && $high > $other_low - 0.55} {
+            return $other_net
+        }
+    }
+    return ""
+}
+proc lane {net x vias {ends {}}} {
+    global lanes
+    set ys [lsort -real [concat $vias $ends]]
+    set low [lindex $ys 0]
+    set high [lindex $ys end]
+    set other [clash $net $x $low $high]
+    if {$other ne ""} {error "lane $net at $x runs into $other"}
+    lappend lanes [list $net $x $low $high]
+    lay::trunk $x $low $high $vias
+}
+
+# the first of the candidates where a lane is free to run
+proc free_x {net candidates ys} {
+    set ys [lsort -real $ys]
+    foreach x $candidates {
+        if {[clash $net $x [lindex $ys 0] [lindex $ys end]] eq ""} {return [lay::g $x]}
+    }
+    error "$net: no room for its lane"
+}
+
+# points from low to high on a 50 nm step, nearest to x first
+proc near {x low high} {
+    set points {}
+    for {set p $low} {$p <= $high + 1e-6} {set p [expr {$p + 0.05}]} {
+        lappend points [list [expr {abs($p - $x)}] [lay::g $p]]
+    }
+    set sorted {}
+    foreach point [lsort -real -index 0 $points] {lappend sorted [lindex $point 1]}
+    return $sorted
+}
+
+# gate strips
+set y_vbp [strip $row_p1 vbp]
+set p2_top {MP5c MP4c M9a M0c MP3 M9b MP2c}
+set y_vbpc_strip [lay::g [expr {$y_p2_top + 0.81}]]
+foreach name $p2_top {
+    lassign [bar_box $name vbpc] xl yl xr yh
+    lay::rect m1 $xl $yl $xr [expr {$y_vbpc_strip + 0.13}]
+}
+set y_vbnc [strip {M5a MN4 M5b} vbnc [expr {$x0(M5a) - 0.7}]]
+set y_cmfb [strip {M3a M3b} cmfb]
+set y_pd [strip {MS3 MS2 MS1 MI2 MS4} pd]
+set y_ibias [strip {MB2 MB1} ibias]
+set y_pdb [strip {MS6 MS5} pdb]
+
+# signal path, each half
+foreach side {a b} sign {-1 1} {
+    set out [expr {$side eq "a" ? "outn" : "outp"}]
+    set fold f$side
+    set upper [expr {$side eq "a" ? "pa" : "pb"}]
+    set outputs [rails_y M9$side $out]
+    set out_x [column M5$side $out [mid {*}[rail_span M9$side $out]]]
+    if {![inside $out_x [rail_span M9$side $out]]} {error "$out: M5$side is not under M9$side"}
+    set fold_x [column M5$side $fold 0.0]
+    if {![inside $fold_x [rail_span M3$side $fold]]} {error "$fold: M3$side is not under M5$side"}
+    lane $out $out_x [concat [rails_y M5$side $out] $outputs]
+    lassign [rail_span M9$side $upper] left right
+    lassign [rail_span M7$side $upper] other_left other_right
+    set upper_ys [concat [rails_y M9$side $upper] [rails_y M7$side $upper]]
+    set preferred [expr {$out_x + 0.9 * $sign}]
+    set low [expr {max($left, $other_left) + 0.15}]
+    set high [expr {min($right, $other_right) - 0.15}]
+    if {[catch {set upper_x [free_x $upper [near $preferred $low $high] $upper_ys]}]} {
+        # the rails do not overlap where a lane is free: carry them both
+        set upper_x [free_x $upper [near $preferred [expr {min($left, $other_left)}] \
+            [expr {max($right, $other_right)}]] $upper_ys]
+        carry M9$side $upper $upper_x
+        carry M7$side $upper $upper_x
+    }
+    lane $upper $upper_x $upper_ys
+    carry pair $fold $fold_x
+    lane $fold $fold_x [concat [rails_y M3$side $fold] [rails_y M5$side $fold] [rails_y pair $fold]]
+    set port_x($out) $out_x
+}
+
+# tail and its cascode node
+set tail_ring_y [expr {$tail_ring_top + $ring_width / 2.0}]
+lane tail 0.0 [concat [rails_y pair tail] [rails_y M0c tail]]
+lay::stack13 0.0 $tail_ring_y
+foreach x {-1.0 1.0} {
+    lane tailc $x [concat [rails_y M0c tailc] [rails_y M0 tailc]]
+}
+
+# lanes of the bias nets, left of the signal path
+set x_vbcm [column MP5c vbcm]
+set x_vbnc [column MP4c vbnc]
+set x_vbp [lay::g [expr {$x0(MP5c) - 0.5}]]
+set x_cmfb [lay::g [expr {$x0(M5a) - 0.9}]]
+set x_pdb [lay::g [expr {$x_cmfb - 0.6}]]
+set x_pd [lay::g [expr {$x_pdb - 0.6}]]
+lassign [bar_box MB2 ibias] left
+lassign [bar_box MB1 ibias] - - right
+set x_ibias ""
+for {set x [expr {$left + 0.3}]} {$x <= $right - 0.3} {set x [expr {$x + 0.05}]} {
+    set clear 1
+    foreach other [list $x_vbp $x_vbcm $x_vbnc $x_pd $x_pdb $x_cmfb] {
+        if {abs($other - $x) < 0.6} {set clear 0}
+    }
+    if {$clear} {
+        set x_ibias [lay::g $x]
+        break
+    }
+}
+if {$x_ibias eq ""} {error "ibias: no room for its lane"}
+
+# cascode bias stacks: the trunk stands near the source of the cascode
+foreach {top bottom net} {MP4 MP4c np4 MP5 MP5c np5 MP2 MP2c np2} {
+    set x [column $bottom $net]
+    set ys [concat [rails_y $bottom $net] [rails_y $top $net]]
+    set low [expr {max($x - 1.0, min($x0($top), $x0($bottom)) + 0.15)}]
+    set high [expr {min($x + 1.0, max([right $top], [right $bottom]) - 0.15)}]
+    set x [free_x $net [near $x $low $high] $ys]
+    carry $top $net $x
+    carry $bottom $net $x
+    lane $net $x $ys
+}
+
+set x [column MP2c vbp]
+lay::rect m2 [expr {$x - 0.15}] [rails_y MP2c vbp] [expr {$x + 0.15}] [expr {$y_vbp + 0.15}]
+lay::via1 $x $y_vbp
+# a metal2 wire, kept as far from the lanes as their metal2 pads need
+lappend lanes [list vbp $x [rails_y MP2c vbp] $y_vbp 0.65]
+
+# MB3 at the far right reaches the vbpc strip on its own lane
+set x [column MB3 vbpc]
+set x_vbpc [free_x vbpc [near $x $x [expr {$x + 2.0}]] [list [geometry MB3 y0] $y_vbpc_strip]]
+
+# bias strips reach their lanes
+lay::wire1h $y_vbp [expr {$x_vbp - 0.25}] [lindex [bar_box MP5 vbp] 0]
+lay::wire1h $y_vbp [lindex [bar_box MP2 vbp] 2] [expr {max([column MP2c vbp] + 0.25, [lindex [bar_box MP2 vbp] 2])}]
+lay::wire1h $y_vbpc_strip [lindex [bar_box MP5c vbpc] 0] [expr {max($x_vbpc + 0.25, [lindex [bar_box MP2c vbpc] 2])}]
+
+# power-down devices inside the second pmos row
+set y_join [expr {max([bar_mid MI1 pd], $y_pdb) + 0.7}]
+lassign [bar_box MI1 pd] xl yl xr yh
+lay::rect m1 [expr {$x0(MI1) - 0.35}] $yl $xr $yh
+set x_pd_riser [lay::g [expr {$x0(MI1) - 0.1}]]
+set x_pdb_riser [mid [column MS6 vdd] [column MS5 vdd]]
+set y_pd_track [lay::g [expr {$tail_ring_top + $ring_width + 0.9}]]
+set y_pdb_track [lay::g [expr {$y_pd_track + 0.7}]]
+lay::stack13 $x_pd_riser [bar_mid MI1 pd]
+lane pd $x_pd_riser [list $y_pd_track] [list [bar_mid MI1 pd]]
+lay::stack13 $x_pdb_riser $y_pdb
+lane pdb $x_pdb_riser [list $y_pdb_track] [list $y_pdb]
+set x [column MI1 pdb]
+set y [expr {[geometry MI1 y0] + [fw MI1] / 2.0}]
+lay::stack12 $x $y v
+lay::rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y_join
+lay::wire2 $y_join $x $x_pdb_riser
+lay::rect m2 [expr {$x_pdb_riser - 0.15}] $y_pdb [expr {$x_pdb_riser + 0.15}] $y_join
+foreach {name net y_to} [list MS6 vbpc $y_vbpc_strip MS5 vbp $y_vbp] {
+    set x [column $name $net]
+    set y [expr {[geometry $name y0] + [fw $name] / 2.0}]
+    lay::stack13 $x $y v
+    lay::stack13 $x $y_to
+    lane $net $x {} [list $y $y_to]
+}
+lay::wire2 $y_pd_track $x_pd $x_pd_riser
+lay::wire2 $y_pdb_track $x_pdb $x_pdb_riser
+
+# tracks above the nmos switches and below the nmos bias devices
+set y_a [lay::g [expr {$y_n1 + [tallest $switches] + 0.5}]]
+set tracks_a [list vbnc $y_a cmfb [expr {$y_a + 0.6}] pdb [expr {$y_a + 1.2}] \
+    ibias [expr {$y_a + 1.8}] vbcm [expr {$y_a + 2.4}]]
+if {[dict get $tracks_a vbcm] + 0.15 > $nmos_ring_top - 0.3} {error "no room for the tracks above the nmos switches"}
+set y_b [lay::g [expr {$nmos_ring_bottom + $ring_width + 0.5}]]
+set tracks_b [list vbp $y_b vbcm [expr {$y_b + 0.6}]]
+set n2_bottom 1e9
+foreach name {MB1 MB2 MN5} {set n2_bottom [expr {min($n2_bottom, [geometry $name y0])}]}
+if {[dict get $tracks_b vbcm] + 0.15 > $n2_bottom - 0.4} {error "no room for the tracks below the nmos bias devices"}
+array set lane_x [list vbnc $x_vbnc cmfb $x_cmfb pdb $x_pdb ibias $x_ibias vbcm $x_vbcm vbp $x_vbp]
+foreach {name net} {MS3 vbnc MS4 cmfb MI2 pdb MS1 ibias MS2 vbcm} {
+    set x [column $name $net]
+    set y [dict get $tracks_a $net]
+    lay::wire1v $x [expr {[geometry $name y1] - 0.02}] [expr {$y + 0.15}] 0.21
+    lay::stack12 $x $y
+    lay::wire2 $y $x $lane_x($net)
+}
+foreach {name net} {MB2 vbp MN5 vbcm} {
+    set x [column $name $net]
+    set y [dict get $tracks_b $net]
+    lay::wire1v $x [expr {$y - 0.15}] [expr {[geometry $name y0] + 0.02}] 0.21
+    lay::stack12 $x $y
+    lay::wire2 $y $x $lane_x($net)
+}
+
+# vbnc drops onto its strip beside M5a
+set x [lay::g [expr {$x0(M5a) - 0.45}]]
+lay::wire2 [dict get $tracks_a vbnc] $x_vbnc $x
+lay::rect m2 [expr {$x - 0.15}] [expr {$y_vbnc - 0.15}] [expr {$x + 0.15}] [dict get $tracks_a vbnc]
+lay::via1 $x $y_vbnc
+
+# long lanes of the bias nets
+lane vbnc $x_vbnc [list [dict get $tracks_a vbnc] [rails_y MP4c vbnc]]
+lane vbcm $x_vbcm [list [dict get $tracks_b vbcm] [dict get $tracks_a vbcm] [rails_y MP5c vbcm]]
+lay::stack13 $x_vbp $y_vbp
+lane vbp $x_vbp [list [dict get $tracks_b vbp]] [list $y_vbp]
+set y [expr {[geometry MB3 y0] + [fw MB3] / 2.0}]
+lay::stack13 [column MB3 vbpc] $y v
+if {$x_vbpc != [column MB3 vbpc]} {
+    lay::rect m3 [expr {[column MB3 vbpc] - 0.15}] [expr {$y - 0.15}] [expr {$x_vbpc + 0.15}] [expr {$y + 0.15}]
+}
+lay::stack13 $x_vbpc $y_vbpc_strip
+lane vbpc $x_vbpc {} [list $y $y_vbpc_strip]
+# MB3 takes ibias along the channel between the nmos rows
+set y_across [lay::g [expr {$y_n2_top + $channel / 2.0}]]
+lay::stack13 $x_ibias $y_ibias
+lane ibias $x_ibias [list $y_across [dict get $tracks_a ibias]] [list $y_ibias]
+set x [bar_centre MB3 ibias]
+lay::wire2 $y_across $x_ibias $x
+lay::rect m2 [expr {$x - 0.15}] [expr {$y_ibias - 0.15}] [expr {$x + 0.15}] $y_across
+lay::via1 $x $y_ibias
+lay::stack13 $x_cmfb $y_cmfb
+lane cmfb $x_cmfb [list [dict get $tracks_a cmfb]] [list $y_cmfb]
+lay::stack13 $x_pd $y_pd
+lane pd $x_pd [list $y_pd_track] [list $y_pd]
+lane pdb $x_pdb [list [dict get $tracks_a pdb] $y_pdb_track]
+
+# extents of the rows
+proc extent {names} {
+    global placed
+    set left 1e9
+    set right -1e9
+    foreach name $names {
+        set left [expr {min($left, [dict get $placed($name) x0])}]
+        set right [expr {max($right, [dict get $placed($name) x1])}]
+    }
+    return [list $left $right]
+}
+lassign [extent [concat $row_p1 $row_p2]] p_left p_right
+lassign [extent {pair}] pair_left pair_right
+lassign [extent [concat $row_n1 $row_n2]] n_left n_right
+
+# wells and rings
+set vdd_ring_left [expr {min($p_left - $ring_gap, $x_vbp - 0.5) - $ring_width}]
+set vdd_ring_right [expr {max($p_right + $ring_gap, $x_vbpc + 0.5) + $ring_width}]
+lay::ring n $vdd_ring_left $vdd_ring_bottom $vdd_ring_right [expr {$vdd_ring_top + $ring_width}]
+if {$p_tie} {
+    lay::tie n [expr {$y_p2_top + 1.62}] $vdd_ring_left $vdd_ring_right
+}
+lay::rect nwell [expr {$vdd_ring_left - $well_margin}] $vdd_well_bottom \
+    [expr {$vdd_ring_right + $well_margin}] $vdd_well_top
+set tail_ring_left [expr {$pair_left - $ring_gap - $ring_width}]
+set tail_ring_right [expr {$pair_right + $ring_gap + $ring_width}]
+lay::ring n $tail_ring_left $tail_ring_bottom $tail_ring_right [expr {$tail_ring_top + $ring_width}]
+lay::rect nwell [expr {$tail_ring_left - $well_margin}] $tail_well_bottom \
+    [expr {$tail_ring_right + $well_margin}] $tail_well_top
+set nmos_ring_left [expr {$n_left - $ring_gap - $ring_width}]
+set nmos_ring_right [expr {$n_right + $ring_gap + $ring_width}]
+lay::ring p $nmos_ring_left $nmos_ring_bottom $nmos_ring_right [expr {$nmos_ring_top + $ring_width}]
+set outer_left [expr {min($nmos_ring_left - 0.4, $vdd_ring_left - 2 * $well_margin, $tail_ring_left - 2 * $well_margin) - $ring_width}]
+set outer_right [expr {max($nmos_ring_right + 0.4, $vdd_ring_right + 2 * $well_margin, $tail_ring_right + 2 * $well_margin) + $ring_width}]
+lay::ring p $outer_left $outer_bottom $outer_right [expr {$outer_top + $ring_width}]
+foreach x [list [expr {$nmos_ring_left + 1.0}] 0.0 [expr {$nmos_ring_right - 1.0}]] {
+    lay::rect m1 [expr {$x - 0.5}] [expr {$outer_bottom + 0.3}] [expr {$x + 0.5}] [expr {$nmos_ring_bottom + 0.1}]
+}
+
+# ports
+set y_channel [mid $tail_ring_top $vdd_ring_bottom]
+lay::pin vdd m1 0.0 $ring_centre_top
+lay::pin vss m1 0.0 [expr {$outer_bottom + $ring_width / 2.0}]
+lay::pin inp m1 [bar_centre pair inp] [bar_mid pair inp]
+lay::pin inn m1 [bar_centre pair inn] [bar_mid pair inn]
+lay::pin outp m3 $port_x(outp) $y_channel
+lay::pin outn m3 $port_x(outn) $y_channel
+lay::pin cmfb m1 0.0 $y_cmfb
+lay::pin vbcm m3 $x_vbcm $y_channel
+lay::pin ibias m1 [lindex [bar_box MB1 ibias] 0] $y_ibias
+lay::pin pd m3 $x_pd [mid $y_pd $y_pd_track]
+
+select top cell
+gds write [file join $build lpf_ota.gds]
+save [file join $build lpf_ota.mag]
+if {[info exists env(MAGIC_DRC)]} {
+    drc check
+    drc catchup
+    puts "magic drc: [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes] at [lrange $boxes 0 2]"
+    }
+}
+quit -noprompt
