@@ -42,6 +42,8 @@ let margin = vector(5)
 let unity = vector(5)
 let product = vector(5)
 let index = 0
+let drift_out_worst = 0
+let drift_in_worst = 0
 foreach level -1.6 -0.8 0 0.8 1.6
   alterparam vod = $level
   reset
@@ -50,6 +52,12 @@ foreach level -1.6 -0.8 0 0.8 1.6
   let miss = abs(v(obp) - v(obn) - $level)
   let drift_out = abs((v(obp) + v(obn))/2 - cm_out)
   let drift_in = abs((v(inp) + v(inn))/2 - cm_in)
+  if drift_out > vecmax(abs(drift_out_worst))
+    let drift_out_worst = (v(obp) + v(obn))/2 - cm_out
+  end
+  if drift_in > vecmax(abs(drift_in_worst))
+    let drift_in_worst = (v(inp) + v(inn))/2 - cm_in
+  end
   if miss > 0.01
     echo "Error: the output stands $&miss V from the wanted $level V"
   end
@@ -114,5 +122,9 @@ let gbw_mhz = product[2]
 print gain_mid_db
 print ugf_mhz
 print gbw_mhz
+let cm_out_mv = 1000*drift_out_worst
+let cm_in_mv = 1000*drift_in_worst
+print cm_out_mv
+print cm_in_mv
 .endc
 .end

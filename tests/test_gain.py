@@ -66,3 +66,42 @@ def test_garbled_or_dead_records_are_refused(record):
                                                    (math.nan, 80.0, False)])
 def test_agreement_within_half_a_decibel(first, second, agreed):
     assert openloop.agree_db(first, second) is agreed
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    return schematic_netlist(tmp_path_factory.mktemp("netlist"))
+
+
+def shifted(find, replace):
+    deck = (ROOT / "benches" / "ota_ac.sp").read_text()
+    assert find in deck
+    return deck.replace(find, replace)
+
+
+# the bench's own guards, each planted just inside and just past its limit at tt
+GUARDS = [
+    ("vfp rxp inn dc {vcm + vod/2 - vcmi}", "vfp rxp inn dc {vcm + vod/2 - vcmi + %g}", None, 0.010, "output stands"),
+    ("- vcmi}", "- vcmi - %g}", "cm_in_mv", 0.025, "input common mode stands"),
+    ("- v(vcm))", "- v(vcm) - %g)", "cm_out_mv", 0.025, "output common mode stands"),
+]
+
+
+@pytest.fixture(scope="module")
+def plain_tt(cells, tmp_path_factory):
+    text = spice.bench(ROOT / "benches" / "ota_ac.sp", cells, corners.load()["tt"], tmp_path_factory.mktemp("plain"))
+    return spice.values(text)
+
+
+@pytest.mark.parametrize("find, replace, figure, limit, words", GUARDS)
+def test_bench_guards(cells, plain_tt, tmp_path, find, replace, figure, limit, words):
+    corner = corners.load()["tt"]
+    already = plain_tt[figure] / 1000 if figure else 0.0
+    for name, shift in (("inside", limit - already - 0.0015), ("past", limit - already + 0.0015)):
+        deck = shifted(find, replace % shift)
+        if name == "inside":
+            text = spice.bench_text(deck, cells, corner, tmp_path / name)
+            assert math.isfinite(spice.values(text)["gain_db"])
+        else:
+            with pytest.raises(spice.SimulationError, match=words):
+                spice.bench_text(deck, cells, corner, tmp_path / name)
