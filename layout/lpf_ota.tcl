@@ -98,7 +98,7 @@ device MB3 n [mirror [lay::alternate vss vbpc [fingers MB3]]] ibias t
 device MN5 n [lay::alternate vss vbcm [fingers MN5]] vbcm t
 
 # input pair: units of two fingers sharing a drain in ABBA order, a dummy at each end;
-# an odd number of units per side leaves the two centroids a fifth of a unit apart
+# with an odd number of units per side the two centroids stay 1/units of a unit apart
 foreach name {M1a M1b} {
     if {[fingers $name] % 2} {error "$name: the interdigitated pair needs an even ng"}
 }
@@ -181,19 +181,29 @@ place_right MP2 [right M7b]
 
 # second pmos row: M9a and M9b under M7a and M7b unless the middle devices push them out
 set x0(M0c) [lay::g [expr {-[span M0c] / 2.0}]]
+# beside a shorter M9a or M0c the power-down devices keep so far away that the
+# thick-oxide layer magic draws around them never meets theirs in a notch (TGO.e, TGO.f)
 set inner_gap 0.8
-set inner_left [expr {[span MI1] + [span MS6] + [span MS5] + 4 * $inner_gap}]
+set p2_full [expr {max([tallest $row_p2], [tallest $row_inner] + 1.6)}]
+set end_left [expr {[fw M9a] >= $p2_full - 1e-6 ? $inner_gap : 1.45}]
+set end_right [expr {[fw M0c] >= $p2_full - 1e-6 ? $inner_gap : 1.45}]
+set inner_left [expr {[span MI1] + [span MS6] + [span MS5] + 2 * $inner_gap + $end_left + $end_right}]
 set inner_right [expr {[span MP3] + 2 * $gap}]
 set inner [expr {max($inner_left, $inner_right)}]
 set edge [expr {min([middle M7a] + [span M9a] / 2.0, $x0(M0c) - $inner)}]
 set x0(M9a) [lay::g [expr {$edge - [span M9a]}]]
 set x0(M9b) [lay::g [expr {-$edge}]]
-set x [expr {[right M9a] + $inner_gap - $gap}]
+set x [expr {[right M9a] + $end_left - $gap}]
 foreach name {MI1 MS6 MS5} {set x [expr {[place_right $name $x] + $inner_gap - $gap}]}
 set x0(MP3) [lay::g [expr {([right M0c] + $x0(M9b) - [span MP3]) / 2.0}]]
+# each bias cascode under its source; where M9a or M9b push the cascode out, the source follows
 set x0(MP4c) [lay::g [expr {min([middle MP4] - [span MP4c] / 2.0, $x0(M9a) - $gap - [span MP4c])}]]
+set x0(MP4) [lay::g [expr {min($x0(MP4), [middle MP4c] - [span MP4] / 2.0)}]]
+place_left MP5 $x0(MP4)
 set x0(MP5c) [lay::g [expr {min([middle MP5] - [span MP5c] / 2.0, $x0(MP4c) - $gap - [span MP5c])}]]
+set x0(MP5) [lay::g [expr {min($x0(MP5), [middle MP5c] - [span MP5] / 2.0)}]]
 set x0(MP2c) [lay::g [expr {max([middle MP2] - [span MP2c] / 2.0, [right M9b] + $gap)}]]
+set x0(MP2) [lay::g [expr {max($x0(MP2), [middle MP2c] - [span MP2] / 2.0)}]]
 
 # input pair centred
 set x0(pair) [lay::g [expr {-[span pair] / 2.0}]]
@@ -408,7 +418,7 @@ foreach side {a b} sign {-1 1} {
     set out_x [column M5$side $out [mid {*}[rail_span M9$side $out]]]
     if {![inside $out_x [rail_span M9$side $out]]} {error "$out: M5$side is not under M9$side"}
     set fold_x [column M5$side $fold 0.0]
-    if {![inside $fold_x [rail_span M3$side $fold]]} {error "$fold: M3$side is not under M5$side"}
+    if {![inside $fold_x [rail_span M3$side $fold]]} {carry M3$side $fold $fold_x}
     lane $out $out_x [concat [rails_y M5$side $out] $outputs]
     lassign [rail_span M9$side $upper] left right
     lassign [rail_span M7$side $upper] other_left other_right
@@ -417,11 +427,17 @@ foreach side {a b} sign {-1 1} {
     set low [expr {max($left, $other_left) + 0.15}]
     set high [expr {min($right, $other_right) - 0.15}]
     if {[catch {set upper_x [free_x $upper [near $preferred $low $high] $upper_ys]}]} {
-        # the rails do not overlap where a lane is free: carry them both
-        set upper_x [free_x $upper [near $preferred [expr {min($left, $other_left)}] \
-            [expr {max($right, $other_right)}]] $upper_ys]
-        carry M9$side $upper $upper_x
-        carry M7$side $upper $upper_x
+        # no free place over both: the rails of M9 above the power-down devices come across
+        set upper_ys [rails_y M7$side $upper]
+        foreach y [rails_y M9$side $upper] {
+            if {$y > $y_inner + 1.9} {lappend upper_ys $y}
+        }
+        if {[llength $upper_ys] == [llength [rails_y M7$side $upper]]} {error "$upper: no room for its lane"}
+        set upper_x [free_x $upper [near $preferred [expr {$other_left + 0.15}] [expr {$other_right - 0.15}]] $upper_ys]
+        lassign [rail_span M9$side $upper] left right
+        foreach y $upper_ys {
+            if {$y < $y_p2_top} {lay::wire2 $y [expr {min($upper_x, $left + 0.15)}] [expr {max($upper_x, $right - 0.15)}]}
+        }
     }
     lane $upper $upper_x $upper_ys
     carry pair $fold $fold_x
@@ -463,8 +479,8 @@ if {$x_ibias eq ""} {error "ibias: no room for its lane"}
 foreach {top bottom net} {MP4 MP4c np4 MP5 MP5c np5 MP2 MP2c np2} {
     set x [column $bottom $net]
     set ys [concat [rails_y $bottom $net] [rails_y $top $net]]
-    set low [expr {max($x - 1.0, min($x0($top), $x0($bottom)) + 0.15)}]
-    set high [expr {min($x + 1.0, max([right $top], [right $bottom]) - 0.15)}]
+    set low [expr {max($x0($top), $x0($bottom)) + 0.15}]
+    set high [expr {min([right $top], [right $bottom]) - 0.15}]
     set x [free_x $net [near $x $low $high] $ys]
     carry $top $net $x
     carry $bottom $net $x
