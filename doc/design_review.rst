@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first cell was built, and again from the specification alone. Each finding is kept here with its failing case, the fix that was taken and the test or run that covers it. Where the covering part is not built yet the row says so, and the part is listed in ``signoff/pending``.
+A first review of the plan came before the first cell was built, and a second list of cases came from reading the plan and the specification. Each finding is kept here with its failing case, the fix that was taken and the test or run that covers it. Where the covering part is not built yet the row says so, and the part is listed in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -95,7 +95,7 @@ Three cases were raised from the plan and the specification without simulation. 
 Review of the first cell's changes
 ----------------------------------
 
-The loop-gain testbench and the details that the plan leaves open in ``lpf_ota`` were reviewed by a reviewer who had no part in them, with short ngspice runs at the worst corners. Only faults shown by a failing case are listed.
+The loop-gain testbench and the details that the plan leaves open in ``lpf_ota`` were given to a reviewer who had no part in them, who worked cases with short ngspice runs at the worst corners. Only faults shown by a failing case are listed, and the cases not worked are named after the table.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,7 @@ The loop-gain testbench and the details that the plan leaves open in ``lpf_ota``
    * - C2
      - An OTA whose PMOS cascode bias sits low (MP3 at L = 12 um) passes every corner and every crossing of the plan but fails ``ota_gain`` at ss and at fs, 85 C and 3.135 V (65.78 dB and 65.83 dB), with M9b 0.39 V out of saturation at +1.6 V.
      - The crossings of ``ota_ac`` include ss and fs at 85 C and 3.135 V. MP3 was widened from 1.0 um to 1.5 um, which moves the cascode bias up and raises the least gain at ss, 85 C and 3.135 V from 74.68 dB to 75.56 dB on the schematic netlist.
-     - ``gelric.corners.CROSSINGS`` and the crossing runs in ``doc/lpf_ota.rst``.
+     - The row ``ota_gain_low_supply`` of ``signoff/lpf.toml`` (ss_hot and fs_hot at 3.135 V), ``gelric.corners.CROSSINGS`` and the crossing runs in ``doc/lpf_ota.rst``.
    * - C3
      - With a common-mode loop gain of 20 at sf_cold the operating point is stuck with the inputs at 1.656 V. At the 0 V level the differential output is still 0 V, so a check on the differential output alone passes it, and gain_mid_db, ugf_mhz and gbw_mhz come from the stuck point.
      - ``ota_ac`` also voids the run when the input or output common mode stands more than 25 mV from vcmi or vcm at any level.

@@ -241,7 +241,7 @@ Crossings
      - 79.88
      - 86.47
 
-The ss and fs crossings at 85 C and 3.135 V are not in the plan's list. They were added after the design review showed that an OTA with a low cascode bias passes the plan's crossings and fails there (design review C2). ``python3 -m gelric run ota_ac --corner NAME`` runs the same crossings on the schematic netlist.
+The ss and fs crossings at 85 C and 3.135 V are not in the plan's list. They were added after the design review showed that an OTA with a low cascode bias passes the plan's crossings and fails there (design review C2). The case is kept as the row ``ota_gain_low_supply`` of ``signoff/lpf.toml``, which every sign-off run measures at ss_hot and fs_hot with a 3.135 V supply on the extracted netlist. ``python3 -m gelric run ota_ac --corner NAME`` runs the same crossings on the schematic netlist.
 
 Fault
 -----
