@@ -145,7 +145,7 @@ Layout
 
 ``make layout`` runs ``layout/lpf_ota.tcl`` in Magic and writes ``build/lpf_ota.gds``. The generator draws every device itself from the sizes file, so a change of size needs no edit of the script. It was run, and passed DRC, LVS and extraction, with every width halved, every width doubled, the cascodes of the fault at minimum length and 81 random sets of widths and lengths.
 
-The PMOS devices sit in one n-well with an n-tap ring tied to vdd, in two rows: the current sources (MP5, MP4, M7a, M0, M7b, MP2) on vbp, and under them the cascodes (MP5c, MP4c, M9a, M0c, M9b, MP2c) on vbpc, with MP3 and the power-down PMOS devices between them. The input pair has its own n-well and n-tap ring tied to the tail. It is one row of two-finger units in ABBA order with a dummy finger at each end, whose gate, source, drain and body are on the tail so that LVS drops them. With ten fingers a side each half has five units, so the two centroids sit 0.28 um apart. The NMOS devices (M5a, MN4, M5b over M3a, M3b, with the bias and power-down devices beside them) sit in a p-tap ring tied to vss, and an outer p-tap ring tied to vss surrounds the cell. The a and b devices are mirrored about the centre line. Every port is labelled on metal in the top cell.
+The PMOS devices sit in one n-well with an n-tap ring tied to vdd, in two rows: the current sources (MP5, MP4, M7a, M0, M7b, MP2) on vbp, and under them the cascodes (MP5c, MP4c, M9a, M0c, M9b, MP2c) on vbpc, with MP3 and the power-down PMOS devices between them. The input pair has its own n-well and n-tap ring tied to the tail. It is one row of two-finger units in ABBA order with a dummy finger at each end, whose gate, source, drain and body are on the tail so that LVS drops them. With ten fingers a side each half has five units, so the two centroids sit 0.28 um apart. Twelve fingers a side would put the centroids together, but in a trial build the layout then loaded inp 1.0 fF more than inn and fa 1.1 fF more than fb. The OTA inputs are part of the switched top-plate nets, whose imbalance the CMRR budget holds to 0.2 fF, so ten fingers are kept. The NMOS devices (M5a, MN4, M5b over M3a, M3b, with the bias and power-down devices beside them) sit in a p-tap ring tied to vss, and an outer p-tap ring tied to vss surrounds the cell. The a and b devices are mirrored about the centre line. Every port is labelled on metal in the top cell.
 
 The bias, cmfb and pd lanes run on the left side only, so outn has neighbours that outp does not. The extracted wiring capacitances of the pairs still agree within 1 %: outp and outn 8.88 fF and 8.93 fF, fa and fb 17.92 fF and 17.90 fF, inp and inn 22.72 fF and 22.69 fF.
 
