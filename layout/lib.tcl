@@ -389,28 +389,15 @@ proc lay::bar_y {device net} {
 proc lay::ring {kind x1 y1 x2 y2 {width 0.40}} {
     set diffusion [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
     set contact [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
-    set inner [expr {($width - 0.16) / 2.0}]
-    set metal [expr {($width - 0.30) / 2.0}]
-    foreach {a b c d} [list \
-        $x1 $y1 $x2 [expr {$y1 + $width}] \
-        $x1 [expr {$y2 - $width}] $x2 $y2 \
-        $x1 $y1 [expr {$x1 + $width}] $y2 \
-        [expr {$x2 - $width}] $y1 $x2 $y2] {
-        rect $diffusion $a $b $c $d
-    }
-    foreach {a b c d} [list \
-        [expr {$x1 + $inner}] [expr {$y1 + $inner}] [expr {$x2 - $inner}] [expr {$y1 + $width - $inner}] \
-        [expr {$x1 + $inner}] [expr {$y2 - $width + $inner}] [expr {$x2 - $inner}] [expr {$y2 - $inner}] \
-        [expr {$x1 + $inner}] [expr {$y1 + $inner}] [expr {$x1 + $width - $inner}] [expr {$y2 - $inner}] \
-        [expr {$x2 - $width + $inner}] [expr {$y1 + $inner}] [expr {$x2 - $inner}] [expr {$y2 - $inner}]] {
-        rect $contact $a $b $c $d
-    }
-    foreach {a b c d} [list \
-        [expr {$x1 + $metal}] [expr {$y1 + $metal}] [expr {$x2 - $metal}] [expr {$y1 + $width - $metal}] \
-        [expr {$x1 + $metal}] [expr {$y2 - $width + $metal}] [expr {$x2 - $metal}] [expr {$y2 - $metal}] \
-        [expr {$x1 + $metal}] [expr {$y1 + $metal}] [expr {$x1 + $width - $metal}] [expr {$y2 - $metal}] \
-        [expr {$x2 - $width + $metal}] [expr {$y1 + $metal}] [expr {$x2 - $metal}] [expr {$y2 - $metal}]] {
-        rect m1 $a $b $c $d
+    # diffusion, contacts and metal1 of the four sides, each inset from the side's edges
+    foreach layer [list $diffusion $contact m1] inset [list 0.0 [expr {($width - 0.16) / 2.0}] [expr {($width - 0.30) / 2.0}]] {
+        foreach {a b c d} [list \
+            $x1 $y1 $x2 [expr {$y1 + $width}] \
+            $x1 [expr {$y2 - $width}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + $width}] $y2 \
+            [expr {$x2 - $width}] $y1 $x2 $y2] {
+            rect $layer [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
+        }
     }
 }
 

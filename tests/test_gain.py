@@ -20,8 +20,12 @@ def schematic_netlist(tmp_path):
     return (tmp_path / "build" / "lpf_ota.spice").read_text()
 
 
-def test_probe_gain_equals_open_loop_slope(tmp_path):
-    cells = schematic_netlist(tmp_path)
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    return schematic_netlist(tmp_path_factory.mktemp("netlist"))
+
+
+def test_probe_gain_equals_open_loop_slope(cells, tmp_path):
     corner = corners.load()["tt"]
     text = spice.bench(ROOT / "benches" / "ota_ac.sp", cells, corner, tmp_path / "ota_ac")
     probe = spice.values(text)["gain_mid_db"]
@@ -29,9 +33,8 @@ def test_probe_gain_equals_open_loop_slope(tmp_path):
     assert openloop.agree_db(probe, slope), f"probe {probe:.3f} dB, open-loop slope {slope:.3f} dB"
 
 
-def test_stuck_operating_point_voids_the_run(tmp_path):
+def test_stuck_operating_point_voids_the_run(cells, tmp_path):
     # a common-mode loop gain of 20 leaves sf_cold's operating point stuck with the inputs near 1.66 V
-    cells = schematic_netlist(tmp_path)
     deck = (ROOT / "benches" / "ota_ac.sp").read_text().replace("kcm=2\n", "kcm=20\n")
     assert "kcm=20" in deck
     with pytest.raises(spice.SimulationError, match="input common mode stands"):
@@ -66,11 +69,6 @@ def test_garbled_or_dead_records_are_refused(record):
                                                    (math.nan, 80.0, False)])
 def test_agreement_within_half_a_decibel(first, second, agreed):
     assert openloop.agree_db(first, second) is agreed
-
-
-@pytest.fixture(scope="module")
-def cells(tmp_path_factory):
-    return schematic_netlist(tmp_path_factory.mktemp("netlist"))
 
 
 def shifted(find, replace):
