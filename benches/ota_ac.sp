@@ -98,7 +98,21 @@ foreach level -1.6 -0.8 0 0.8 1.6
   let tdb = db(t)
   let tph = 180/pi*cph(t)
   let odb = db(va/vi)
+
+  * a weak loop or positive feedback at 1 Hz voids the run
+  * the zeros stay if a find fails, which ngspice does not report as an error
+  let lg_dc = 0
+  let lg_real = 0
+  let treal = real(t)
   meas ac lg_dc find tdb at=1
+  meas ac lg_real find treal at=1
+  if lg_dc < 20
+    echo "Error: the loop gain at 1 Hz is $&lg_dc dB at $level V, under 20 dB"
+  end
+  if lg_real <= 0
+    echo "Error: the loop gain at 1 Hz has the real part $&lg_real at $level V, no negative feedback"
+  end
+
   meas ac a_dc find odb at=1
   meas ac f_unity when tdb=0 fall=1
   meas ac ph_unity find tph at=f_unity
