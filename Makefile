@@ -7,8 +7,9 @@ BUILD_DIR ?= build
 
 .PHONY: schematic netlist rebuilt layout views design test signoff
 
+# only the device sizes of the drawn sheet are rewritten, in place
 schematic:
-	$(PYTHON) -m gelric write --folder $(XSCHEM_DIR)
+	$(PYTHON) -m gelric write --template $(XSCHEM_DIR)/lpf_ota.sch --folder $(XSCHEM_DIR)
 
 netlist: $(BUILD_DIR)/lpf_ota.spice
 
@@ -23,7 +24,7 @@ $(BUILD_DIR)/lpf_ota.spice: $(XSCHEM_DIR)/lpf_ota.sch $(XSCHEM_DIR)/lpf_ota.sym
 	mv $@.tmp $@
 
 rebuilt:
-	$(PYTHON) -m gelric write --folder $(BUILD_DIR)/xschem
+	$(PYTHON) -m gelric write --template $(XSCHEM_DIR)/lpf_ota.sch --folder $(BUILD_DIR)/xschem
 
 layout:
 	$(MAKE) -f layout/Makefile

@@ -31,6 +31,9 @@ def crossing(name, process, vdd, temp, res="typ", cap="typ"):
 
 CROSSINGS = {
     "ss_cold": crossing("ss_cold", "ss", 3.3, -40),
+    "ss_cold_low": crossing("ss_cold_low", "ss", 3.135, -40),
+    "ff_cold_high": crossing("ff_cold_high", "ff", 3.465, -40, "bcs", "bcs"),
+    "ss_hot_high": crossing("ss_hot_high", "ss", 3.465, 85, "wcs", "wcs"),
     "ff_hot_low": crossing("ff_hot_low", "ff", 3.135, 85),
     "ss_hot_low": crossing("ss_hot_low", "ss", 3.135, 85, "wcs", "wcs"),
     "fs_hot_low": crossing("fs_hot_low", "fs", 3.135, 85),

@@ -34,8 +34,10 @@ class MeasureError(ValueError):
 def slope_at_zero(vid, vod, window=0.2):
     """Least-squares slope of vod against vid where |vod| < window, around the zero crossing."""
     vid, vod = np.asarray(vid, float), np.asarray(vod, float)
-    if vid.size < 5 or vid.shape != vod.shape or not np.all(np.isfinite(vod)):
-        raise MeasureError("the transfer record is empty, short or not finite")
+    if vid.ndim != 1 or vid.size < 5 or vid.shape != vod.shape:
+        raise MeasureError(f"the transfer record is empty, short or uneven ({vid.size} inputs, {vod.size} outputs)")
+    if not (np.all(np.isfinite(vid)) and np.all(np.isfinite(vod))):
+        raise MeasureError("the transfer record holds values that are not finite")
     near = np.abs(vod) < window
     if near.sum() < 5:
         raise MeasureError(f"fewer than 5 points of the transfer lie within {window} V of zero output")

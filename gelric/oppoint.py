@@ -11,11 +11,13 @@ from .topology import NMOS, OTA_DEVICES
 QUANTITIES = ("ids", "gm", "gds", "vds", "vgs", "vth", "vdss")
 
 
-def deck(bench_path, instance="xdut"):
+def deck(bench_path, instance="xdut", parameters=None):
     """The bench's circuit at vod = 0 with a control block that prints each device's quantities."""
     text = Path(bench_path).read_text()
     circuit = re.split(r"(?im)^\.control\b", text)[0]
-    lines = [".control", "op"]
+    # the last .param of a name wins, so these override the bench's own
+    lines = [f".param {name}={value}" for name, value in (parameters or {}).items()]
+    lines += [".control", "op"]
     for device in OTA_DEVICES:
         name = f"n.{instance}.x{device.name.lower()}.n{device.model}"
         for quantity in QUANTITIES:
@@ -23,8 +25,8 @@ def deck(bench_path, instance="xdut"):
     return circuit + "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def table(cells_text, corner, folder, bench_path="benches/ota_ac.sp"):
-    text = spice.bench_text(deck(bench_path), cells_text, corner, folder)
+def table(cells_text, corner, folder, bench_path="benches/ota_ac.sp", parameters=None):
+    text = spice.bench_text(deck(bench_path, parameters=parameters), cells_text, corner, folder)
     found = {}
     for name, quantity, value in re.findall(r"(?m)^@n\.\w+\.x(\w+)\.n\w+\[(\w+)\]\s*=\s*(\S+)", text):
         found.setdefault(name, {})[quantity] = float(value)

@@ -1,6 +1,7 @@
 """Schematic-level runs of the benches across corners, for design."""
 
 import concurrent.futures
+import math
 import os
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import pandas as pd
 from . import corners, spice
 
 BENCHES = ("ota_ac",)
+FIGURES = {"ota_ac": ("gain_db", "gain_mid_db", "pm_deg", "ugf_mhz", "gbw_mhz")}
 
 
 def one(bench, cells_text, corner, folder):
@@ -29,3 +31,18 @@ def across_corners(bench, netlist, folder, chosen=None, workers=None):
         rows = list(pool.map(one, [bench] * len(names), [cells_text] * len(names), [table[name] for name in names],
                              [folder] * len(names)))
     return pd.DataFrame(rows).set_index("corner")
+
+
+def check_figures(table, bench):
+    """Every figure of the bench is a finite number at every corner of the table."""
+    if bench not in FIGURES:
+        raise ValueError(f"no figures listed for bench {bench!r}")
+    if table.empty:
+        raise ValueError(f"{bench}: the table holds no corner")
+    gaps = []
+    for figure in FIGURES[bench]:
+        column = pd.to_numeric(table[figure], errors="coerce") if figure in table else pd.Series(math.nan, table.index)
+        if missing := [str(corner) for corner, value in column.items() if not math.isfinite(value)]:
+            gaps.append(f"{figure} at {', '.join(missing)}")
+    if gaps:
+        raise ValueError(f"{bench}: no value for {' and '.join(gaps)}")

@@ -1,5 +1,6 @@
 """Reading the sizes file that the schematic, the layout and the benches share."""
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -17,12 +18,27 @@ def load(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizesError(f"{path}: {error}") from error
     devices = table.get("device", {})
+    if not isinstance(devices, dict):
+        raise SizesError(f"{path}: device must be a table of devices")
     missing = [device.name for device in OTA_DEVICES if device.name not in devices]
     if missing:
         raise SizesError(f"{path}: no sizes for {', '.join(missing)}")
+    known = {device.name for device in OTA_DEVICES}
+    if unknown := [name for name in devices if name not in known]:
+        raise SizesError(f"{path}: unknown device {', '.join(unknown)}")
     for name, size in devices.items():
+        if not isinstance(size, dict):
+            raise SizesError(f"{path}: {name} must be a table of w, l and ng")
+        if extra := [key for key in size if key not in ("w", "l", "ng")]:
+            raise SizesError(f"{path}: {name} has unknown key {', '.join(extra)}")
         for key in ("w", "l", "ng"):
-            if not isinstance(size.get(key), (int, float)) or size[key] <= 0:
+            value = size.get(key)
+            # toml reads true as a bool, which python counts as the int 1
+            if isinstance(value, bool):
+                raise SizesError(f"{path}: {name}.{key} is {str(value).lower()}, not a number")
+            if isinstance(value, float) and not math.isfinite(value):
+                raise SizesError(f"{path}: {name}.{key} is {value}, not a finite number")
+            if not isinstance(value, (int, float)) or value <= 0:
                 raise SizesError(f"{path}: {name}.{key} must be a positive number")
         if int(size["ng"]) != size["ng"]:
             raise SizesError(f"{path}: {name}.ng must be a whole number")

@@ -55,7 +55,7 @@ _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep
 
 def values(text):
     """{name: last value} of the lines 'name = number'; a name that ever failed to parse is nan."""
-    found = {}
+    found, unparsed = {}, set()
     for line in text.splitlines():
         match = _VALUE.match(line)
         if not match:
@@ -63,8 +63,8 @@ def values(text):
         try:
             found[match[1].lower()] = float(match[2])
         except ValueError:
-            found[match[1].lower()] = math.nan
-    return found
+            unparsed.add(match[1].lower())
+    return found | dict.fromkeys(unparsed, math.nan)
 
 
 def run(deck_text, folder, minutes=20):

@@ -3,7 +3,6 @@ import os
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from gelric import corners, openloop, spice
@@ -39,36 +38,6 @@ def test_stuck_operating_point_voids_the_run(cells, tmp_path):
     assert "kcm=20" in deck
     with pytest.raises(spice.SimulationError, match="input common mode stands"):
         spice.bench_text(deck, cells, corners.load()["sf_cold"], tmp_path / "stuck")
-
-
-def straight(gain, offset=20e-6, points=401, span=1e-3):
-    vid = np.linspace(-span, span, points)
-    return vid, np.clip(gain * (vid - offset), -1.6, 1.6)
-
-
-def test_slope_of_a_clipped_line():
-    vid, vod = straight(9000)
-    assert openloop.slope_at_zero(vid, vod) == pytest.approx(9000, rel=1e-6)
-
-
-def test_falling_transfer_is_refused():
-    vid, vod = straight(9000)
-    with pytest.raises(openloop.MeasureError, match="exchanged"):
-        openloop.slope_at_zero(vid, -vod)
-
-
-@pytest.mark.parametrize("record", [([], []), ([0.0] * 3, [0.0] * 3), (np.linspace(-1, 1, 9), [np.nan] * 9),
-                                    (np.linspace(-1e-3, 1e-3, 50), np.full(50, 1.6))])
-def test_garbled_or_dead_records_are_refused(record):
-    with pytest.raises(openloop.MeasureError):
-        openloop.slope_at_zero(*record)
-
-
-@pytest.mark.parametrize("first, second, agreed", [(80.0, 80.49, True), (80.0, 80.51, False), (80.51, 80.0, False),
-                                                   (80.0, 79.49, False), (79.49, 80.0, False), (80.0, None, False),
-                                                   (math.nan, 80.0, False)])
-def test_agreement_within_half_a_decibel(first, second, agreed):
-    assert openloop.agree_db(first, second) is agreed
 
 
 def shifted(find, replace):

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -7,10 +8,15 @@ from pathlib import Path
 import pytest
 
 from gelric import schematic, sizes
-from gelric.topology import OTA_PORTS
+from gelric.topology import OTA_DEVICES, OTA_PORTS
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "design/lpf_ota.sizes.toml"
+SHEET = ROOT / "xschem/lpf_ota.sch"
+CASES = ROOT / "tests/cases"
+KIT_SYMBOLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem"
+SIGNAL_NETS = ("fa", "fb", "pa", "pb", "outp", "outn", "tail", "tailc")
+TERMINAL_OF_PIN = {"D": 0, "G": 1, "S": 2, "B": 3}
 
 
 def parse(netlist):
@@ -32,30 +38,153 @@ def parse(netlist):
     return ports, set(devices)
 
 
+def changed_sizes():
+    """The committed sizes with every w, l and ng moved, and no w equal to its l."""
+    table = sizes.load(ROOT / DESIGN)
+    for index, device in enumerate(OTA_DEVICES):
+        size = table["device"][device.name]
+        size["w"] = round(size["w"] * 1.5 + 0.25, 3)
+        size["l"] = round(size["l"] + 0.01 * (index + 1), 3)
+        size["ng"] = int(size["ng"]) + 1
+        assert size["w"] != size["l"]
+    return table
+
+
+def instance_sizes(text):
+    """The w, l and ng lines of each device instance, read from the multi-line attributes as xschem saves them."""
+    found = {}
+    name = None
+    for line in text.splitlines():
+        match = re.match(r"C \{sg13g2_pr/sg13_hv_[np]mos\.sym\} .* \{name=(\S+)$", line)
+        if match:
+            name = match[1]
+            found[name] = {}
+        elif line == "}":
+            name = None
+        elif name and line.split("=")[0] in ("w", "l", "ng"):
+            key, value = line.split("=")
+            found[name][key] = value
+    return found
+
+
+def netlist(xschem_dir, build_dir, home):
+    home.mkdir(exist_ok=True)
+    subprocess.run(["make", "-s", "netlist", f"XSCHEM_DIR={xschem_dir}", f"BUILD_DIR={build_dir}"],
+                   cwd=ROOT, env={**os.environ, "HOME": str(home)}, check=True)
+    return (build_dir / "lpf_ota.spice").read_text()
+
+
 def test_netlist_matches_reference(tmp_path):
     assert shutil.which("xschem"), "xschem is not installed"
     table = sizes.load(ROOT / DESIGN)
-    schematic.write(table, tmp_path / "xschem")
-    home = tmp_path / "home"
-    home.mkdir()
-    subprocess.run(["make", "-s", "netlist", f"XSCHEM_DIR={tmp_path / 'xschem'}", f"BUILD_DIR={tmp_path / 'build'}"],
-                   cwd=ROOT, env={**os.environ, "HOME": str(home)}, check=True)
-
-    ports, devices = parse((tmp_path / "build/lpf_ota.spice").read_text())
+    ports, devices = parse(netlist(SHEET.parent, tmp_path / "build", tmp_path / "home"))
     reference_ports, reference_devices = parse(sizes.spice_subckt(table))
     assert ports == reference_ports == OTA_PORTS
     assert devices == reference_devices
 
 
-def test_regenerated_files_are_identical(tmp_path):
+def test_netlist_of_changed_sizes_matches_reference(tmp_path):
+    assert shutil.which("xschem"), "xschem is not installed"
+    table = changed_sizes()
+    schematic.write(table, tmp_path / "xschem", template=SHEET)
+    shutil.copy(SHEET.with_suffix(".sym"), tmp_path / "xschem")
+    ports, devices = parse(netlist(tmp_path / "xschem", tmp_path / "build", tmp_path / "home"))
+    assert ports == OTA_PORTS
+    assert devices == parse(sizes.spice_subckt(table))[1]
+
+
+def test_regenerated_sheet_is_the_committed_one(tmp_path):
     table = sizes.load(ROOT / DESIGN)
-    first = schematic.write(table, tmp_path / "first")
-    second = schematic.write(sizes.load(ROOT / DESIGN), tmp_path / "second")
-    for one, other in zip(first, second):
-        assert one.read_bytes() == other.read_bytes()
-        assert one.read_bytes() == (ROOT / "xschem" / one.name).read_bytes(), f"xschem/{one.name} is stale"
-    first_text = next(line for line in first[0].read_text().splitlines() if line.startswith("T "))
-    assert "python -m gelric write" in first_text and "do not edit by hand" in first_text
+    first = schematic.write(table, tmp_path / "first", template=SHEET)
+    second = schematic.write(table, tmp_path / "second", template=first)
+    assert first.read_bytes() == SHEET.read_bytes(), "xschem/lpf_ota.sch does not hold the sizes of " + DESIGN
+    assert second.read_bytes() == first.read_bytes()
+    assert sorted(item.name for item in (tmp_path / "first").iterdir()) == ["lpf_ota.sch"]
+
+    notice = [line for line in SHEET.read_text().splitlines() if line.startswith("T ") and "gelric write" in line]
+    assert len(notice) == 1 and DESIGN in notice[0] and "drawn" in notice[0]
+
+
+def test_written_in_place(tmp_path):
+    table = changed_sizes()
+    shutil.copy(SHEET, tmp_path / "lpf_ota.sch")
+    schematic.write(table, tmp_path, template=tmp_path / "lpf_ota.sch")
+    assert (tmp_path / "lpf_ota.sch").read_bytes() == schematic.sized_text(table, SHEET).encode()
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["lpf_ota.sch"]
+
+
+def test_changed_sizes_change_only_sizes(tmp_path):
+    table = changed_sizes()
+    path = schematic.write(table, tmp_path, template=SHEET)
+    old = SHEET.read_text().splitlines(keepends=True)
+    new = path.read_text().splitlines(keepends=True)
+    assert len(new) == len(old)
+    changed = [(before, after) for before, after in zip(old, new) if before != after]
+    assert all(re.fullmatch(r"(w|l|ng)=\S+\n", line) for pair in changed for line in pair), changed
+    assert len(changed) == 3 * len(OTA_DEVICES)
+
+    written = instance_sizes(path.read_text())
+    assert sorted(written) == sorted(device.name for device in OTA_DEVICES)
+    for device in OTA_DEVICES:
+        size = table["device"][device.name]
+        assert written[device.name] == {"w": f"{size['w']:g}u", "l": f"{size['l']:g}u", "ng": str(size["ng"])}
+
+
+def test_minimal_template_is_accepted(tmp_path):
+    path = schematic.write(sizes.load(ROOT / DESIGN), tmp_path, template=CASES / "schematic_minimal.sch")
+    assert "name=M1a w=96u l=1u ng=10 m=1 model=sg13_hv_pmos" in path.read_text()
+    assert "name=MN5 w=1.6u l=2u ng=1 m=1 model=sg13_hv_nmos" in path.read_text()
+
+
+REFUSALS = [
+    ("schematic_missing_device.sch", "no instance of MN5"),
+    ("schematic_duplicate_device.sch", "drawn more than once: M1a"),
+    ("schematic_unknown_device.sch", "line 39: MX1 is not a device of lpf_ota"),
+    ("schematic_wrong_model.sch", "line 13: M5a has model sg13_lv_nmos, the topology has sg13_hv_nmos"),
+    ("schematic_wrong_symbol.sch", "line 18: M9b is drawn with sg13g2_pr/sg13_hv_nmos.sym, the topology needs "
+                                   "sg13g2_pr/sg13_hv_pmos.sym"),
+    ("schematic_no_size_attribute.sch", "line 9: M0 has no ng attribute"),
+    ("schematic_garbled.sch", "line 38: a brace opened here is never closed"),
+    ("schematic_garbled_instance.sch", "line 35: an instance that is not C {symbol} x y rotation flip {attributes}"),
+    ("schematic_not_text.sch", "cannot read the schematic"),
+    ("schematic_absent.sch", "cannot read the schematic"),
+    ("sizes_garbled_value.toml", "not an xschem file"),
+]
+
+
+@pytest.mark.parametrize("case, message", REFUSALS)
+def test_bad_template_writes_nothing(tmp_path, case, message):
+    (tmp_path / "lpf_ota.sch").write_text("old\n")
+    for folder in (tmp_path, tmp_path / "new"):
+        with pytest.raises(schematic.SchematicError, match=re.escape(message)):
+            schematic.write(sizes.load(ROOT / DESIGN), folder, template=CASES / case)
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["lpf_ota.sch"]
+    assert (tmp_path / "lpf_ota.sch").read_text() == "old\n"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("schematic_missing_device.sch", "no instance of MN5"),
+    ("schematic_absent.sch", "cannot read the schematic"),
+])
+def test_bad_template_on_the_command_line(tmp_path, case, message):
+    (tmp_path / "lpf_ota.sch").write_text("old\n")
+    result = subprocess.run([sys.executable, "-m", "gelric", "write", "--template", str(CASES / case),
+                             "--folder", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["lpf_ota.sch"]
+    assert (tmp_path / "lpf_ota.sch").read_text() == "old\n"
+
+
+def test_sizes_that_do_not_fit_write_nothing(tmp_path):
+    table = sizes.load(ROOT / DESIGN)
+    del table["device"]["MS6"]
+    with pytest.raises(sizes.SizesError, match="no sizes for MS6"):
+        schematic.write(table, tmp_path, template=SHEET)
+    table = sizes.load(ROOT / DESIGN) | {"cell": "lpf_cmfb"}
+    with pytest.raises(sizes.SizesError, match="sizes are for cell lpf_cmfb, not lpf_ota"):
+        schematic.write(table, tmp_path, template=SHEET)
+    assert list(tmp_path.iterdir()) == []
 
 
 @pytest.mark.parametrize("case, message", [
@@ -68,11 +197,88 @@ def test_bad_sizes_overwrite_nothing(tmp_path, case, message):
     with pytest.raises(sizes.SizesError, match=message):
         sizes.load(path)
 
-    for name in ("lpf_ota.sch", "lpf_ota.sym"):
-        (tmp_path / name).write_text("old\n")
+    (tmp_path / "lpf_ota.sch").write_text("old\n")
     result = subprocess.run([sys.executable, "-m", "gelric", "write", "--sizes", str(path), "--folder", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert message in result.stderr
-    assert sorted(item.name for item in tmp_path.iterdir()) == ["lpf_ota.sch", "lpf_ota.sym"]
-    assert all((tmp_path / name).read_text() == "old\n" for name in ("lpf_ota.sch", "lpf_ota.sym"))
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["lpf_ota.sch"]
+    assert (tmp_path / "lpf_ota.sch").read_text() == "old\n"
+
+
+def symbol_pins(symbol):
+    """Name and centre of each pin box of a kit symbol."""
+    text = (KIT_SYMBOLS / symbol).read_text()
+    pins = {}
+    for match in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", text, re.MULTILINE):
+        x1, y1, x2, y2 = map(float, match.groups()[:4])
+        pins[match[5]] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    assert set(pins) == set(TERMINAL_OF_PIN), f"{symbol}: pins {sorted(pins)}"
+    return pins
+
+
+def placed(x, y, rotation, flip, pin_x, pin_y):
+    """Where a symbol's pin lands, as xschem rotates and flips it."""
+    pin_x = -pin_x if flip else pin_x
+    pin_x, pin_y = [(pin_x, pin_y), (-pin_y, pin_x), (-pin_x, -pin_y), (pin_y, -pin_x)][rotation]
+    return round(x + pin_x, 3), round(y + pin_y, 3)
+
+
+def drawn_pins(text):
+    """Each device pin of the sheet as (name, terminal net) by its position."""
+    devices = {device.name: device for device in OTA_DEVICES}
+    pins = {}
+    for match in re.finditer(r"^C \{(\S+)\} (\S+) (\S+) (\d) (\d) \{name=(\w+)", text, re.MULTILINE):
+        symbol, x, y, rotation, flip, name = match.groups()
+        if name not in devices:
+            continue
+        for pin, (pin_x, pin_y) in symbol_pins(symbol).items():
+            point = placed(float(x), float(y), int(rotation), int(flip), pin_x, pin_y)
+            pins.setdefault(point, []).append((name, devices[name].terminals[TERMINAL_OF_PIN[pin]]))
+    assert len({name for found in pins.values() for name, _ in found}) == len(OTA_DEVICES)
+    return pins
+
+
+def wire_groups(text):
+    """Wire endpoints joined into groups, as xschem joins wires that end on each other."""
+    wires = [tuple(map(float, match.groups())) for match in
+             re.finditer(r"^N (\S+) (\S+) (\S+) (\S+) \{", text, re.MULTILINE)]
+    assert wires, "no wires on the sheet"
+    group = list(range(len(wires)))
+
+    def root(index):
+        while group[index] != index:
+            index = group[index]
+        return index
+
+    def touches(point, wire):
+        x, y = point
+        x1, y1, x2, y2 = wire
+        return ((x2 - x1) * (y - y1) == (y2 - y1) * (x - x1)
+                and min(x1, x2) <= x <= max(x1, x2) and min(y1, y2) <= y <= max(y1, y2))
+
+    for one, first in enumerate(wires):
+        for other, second in enumerate(wires):
+            if any(touches(point, second) for point in (first[:2], first[2:])):
+                group[root(one)] = root(other)
+    points = {}
+    for index, wire in enumerate(wires):
+        for point in (wire[:2], wire[2:]):
+            points.setdefault((round(point[0], 3), round(point[1], 3)), set()).add(root(index))
+    return {point: {root(index) for index in found} for point, found in points.items()}
+
+
+def test_signal_path_is_wired():
+    text = SHEET.read_text()
+    pins = drawn_pins(text)
+    groups = wire_groups(text)
+    for net in SIGNAL_NETS:
+        ends = [point for point, found in pins.items() if any(terminal == net for _, terminal in found)]
+        assert ends, f"no device pin on {net}"
+        reached = [groups.get(point, set()) for point in ends]
+        assert all(reached), f"{net}: a device pin that no wire ends on"
+        shared = set.intersection(*reached)
+        assert shared, f"{net}: its device pins are not joined by wires"
+        others = {terminal for point, found in pins.items() if groups.get(point, set()) & shared
+                  for _, terminal in found}
+        assert others == {net}, f"{net}: its wires also reach {sorted(others - {net})}"

@@ -1,0 +1,75 @@
+"""Wiring capacitance of the nets of a netlist that Magic extracted."""
+
+import math
+import re
+from collections import defaultdict
+
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
+
+
+class ExtractedError(ValueError):
+    pass
+
+
+def farads(text):
+    match = _NUMBER.match(text.strip().lower())
+    if not match:
+        raise ExtractedError(f"capacitance {text!r} is not a number")
+    value = float(match[1]) * SUFFIX.get(match[2], 1.0)
+    if not math.isfinite(value) or value < 0:
+        raise ExtractedError(f"capacitance {text!r} is not a finite positive number")
+    return value
+
+
+def net_of(node):
+    """With rc extraction a net's pieces are named NET__piece."""
+    return node.split("__")[0]
+
+
+def subcircuit(text, cell):
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
+    if len(starts) != 1:
+        raise ExtractedError(f"{len(starts)} subcircuits named {cell} in the netlist")
+    for end in range(starts[0] + 1, len(lines)):
+        keyword = lines[end].split()[:1]
+        if keyword == [".ends"]:
+            return lines[starts[0]:end + 1]
+        if keyword == [".subckt"]:
+            break
+    raise ExtractedError(f"the subcircuit {cell} has no .ends")
+
+
+def couplings(text, cell):
+    """{(net, other net): fF} of every capacitor, both orders; a capacitor within one net is left out."""
+    found = defaultdict(float)
+    count = 0
+    for line in subcircuit(text, cell):
+        if not line[:1].upper() == "C":
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise ExtractedError(f"unread capacitor line: {line}")
+        first, second = net_of(fields[1]), net_of(fields[2])
+        value = farads(fields[3]) * 1e15
+        count += 1
+        if first != second:
+            found[first, second] += value
+            found[second, first] += value
+    if count == 0:
+        raise ExtractedError(f"the subcircuit {cell} holds no capacitor, so it was not extracted with parasitics")
+    return dict(found)
+
+
+def totals(text, cell, nets=None):
+    """{net: fF to every other net}; a net asked for that the netlist lacks is an error."""
+    summed = defaultdict(float)
+    for (net, _), value in couplings(text, cell).items():
+        summed[net] += value
+    if nets is None:
+        return dict(summed)
+    missing = [net for net in nets if net not in summed]
+    if missing:
+        raise ExtractedError(f"no net {', '.join(missing)} in the extracted {cell}")
+    return {net: summed[net] for net in nets}

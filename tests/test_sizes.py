@@ -1,0 +1,71 @@
+import json
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from gelric import sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design/lpf_ota.sizes.toml"
+ENTRIES = tomllib.loads((ROOT / "tests/cases/sizes_entries.toml").read_text())
+
+
+def literal(value):
+    if isinstance(value, bool):
+        return str(value).lower()
+    if isinstance(value, (int, float)):
+        return repr(value)
+    return json.dumps(value)
+
+
+def changed(row, folder):
+    """The design's sizes with the row's entry changed, written as a sizes file."""
+    table = sizes.load(DESIGN)
+    devices = table["device"]
+    device = devices.setdefault(row["device"], dict(devices["M1a"]))
+    if "key" not in row:
+        devices[row["device"]] = row["value"]
+    elif "value" not in row:
+        del device[row["key"]]
+    else:
+        device[row["key"]] = row["value"]
+
+    lines = [f"{key} = {literal(value)}" for key, value in table.items() if key != "device"]
+    for name, entry in devices.items():
+        if isinstance(entry, dict):
+            lines += [f"[device.{name}]"] + [f"{key} = {literal(value)}" for key, value in entry.items()]
+        else:
+            lines.insert(0, f"device.{name} = {literal(entry)}")
+    path = folder / "lpf_ota.sizes.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def label(row):
+    return f"{row['device']}.{row.get('key', '')}={row.get('value', '')}"
+
+
+def test_design_loads():
+    devices = sizes.load(DESIGN)["device"]
+    assert all(math.isfinite(size[key]) for size in devices.values() for key in ("w", "l", "ng"))
+
+
+@pytest.mark.parametrize("row", ENTRIES["refused"], ids=label)
+def test_entry_is_refused(tmp_path, row):
+    path = changed(row, tmp_path)
+    with pytest.raises(sizes.SizesError, match=re.escape(row["message"]) + "$"):
+        sizes.load(path)
+
+
+@pytest.mark.parametrize("row", ENTRIES["accepted"], ids=label)
+def test_entry_just_inside_passes(tmp_path, row):
+    table = sizes.load(changed(row, tmp_path))
+    assert table["device"][row["device"]][row["key"]] == row["value"]
+    assert f"X{row['device']} " in sizes.spice_subckt(table)
+
+
+def test_unchanged_copy_loads(tmp_path):
+    assert sizes.load(changed({"device": "M1a", "key": "w", "value": 96.0}, tmp_path)) == sizes.load(DESIGN)

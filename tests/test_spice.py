@@ -1,0 +1,111 @@
+import math
+import os
+import shutil
+import time
+from pathlib import Path
+
+import pytest
+
+from gelric import spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+CLEAN = "Note: Simulation executed from .control section\ngain_db = 80.0"
+
+
+@pytest.fixture
+def standin(tmp_path, monkeypatch):
+    """Puts the stand-in ngspice first on PATH. Returns a setter of its output, exit code and run time."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    shutil.copy(CASES / "spice_standin_ngspice", script)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    assert shutil.which("ngspice") == str(script)
+
+    def set_up(stdout="", stderr="", code=0, sleep=None):
+        monkeypatch.setenv("STANDIN_STDOUT", stdout)
+        monkeypatch.setenv("STANDIN_STDERR", stderr)
+        monkeypatch.setenv("STANDIN_EXIT", str(code))
+        if sleep is not None:
+            monkeypatch.setenv("STANDIN_SLEEP", str(sleep))
+
+    return set_up
+
+
+# real ngspice
+
+def test_plain_deck_runs(tmp_path):
+    text = spice.run((CASES / "spice_plain.sp").read_text(), tmp_path / "run")
+    assert spice.values(text)["va"] == pytest.approx(1.0)
+
+
+def test_operating_point_without_solution_raises(tmp_path):
+    with pytest.raises(spice.SimulationError, match="Timestep too small|simulation\\(s\\) aborted"):
+        spice.run((CASES / "spice_op_no_convergence.sp").read_text(), tmp_path / "run")
+    assert "DC solution failed" in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_missing_include_raises(tmp_path):
+    with pytest.raises(spice.SimulationError, match="Could not find include file spice_no_such_file.sp"):
+        spice.run((CASES / "spice_missing_include.sp").read_text(), tmp_path / "run")
+
+
+def test_missing_ngspice_raises(tmp_path, monkeypatch):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(spice.SimulationError, match="ngspice is not on PATH"):
+        spice.run((CASES / "spice_plain.sp").read_text(), tmp_path / "run")
+
+
+# stand-in ngspice
+
+def test_standin_clean_run_passes(standin, tmp_path):
+    standin(stdout=CLEAN)
+    assert spice.values(spice.run("deck\n.end\n", tmp_path / "run"))["gain_db"] == 80.0
+
+
+def test_exit_code_alone_raises(standin, tmp_path):
+    standin(stdout=CLEAN, code=1)
+    with pytest.raises(spice.SimulationError, match="exit code 1"):
+        spice.run("deck\n.end\n", tmp_path / "run")
+
+
+def test_run_past_its_limit_raises(standin, tmp_path):
+    standin(stdout=CLEAN, sleep=30)
+    start = time.monotonic()
+    with pytest.raises(spice.SimulationError, match="ran past"):
+        spice.run("deck\n.end\n", tmp_path / "run", minutes=0.5 / 60)
+    assert time.monotonic() - start < 10
+
+
+@pytest.mark.parametrize("stream, line", [
+    ("stderr", "tran simulation(s) aborted"),
+    ("stderr", "doAnalyses: TRAN:  Timestep too small; trouble with node \"a\""),
+    ("stderr", "frobnicate: no such command available in ngspice"),
+    ("stdout", "Error: the output stands 0.02 V from the wanted 0 V"),
+    ("stderr", "ERROR: fatal error in ngspice, exit(1)"),
+    ("stderr", "Fatal: out of memory"),
+    ("stderr", "Unable to open input file deck.sp"),
+    ("stderr", "Too few parameters for subcircuit type \"s\" (instance: xx1)"),
+    ("stderr", "Too many parameters for subcircuit type \"s\" (instance: xx1)"),
+])
+def test_each_error_line_alone_raises(standin, tmp_path, stream, line):
+    standin(**{stream: f"{CLEAN}\n{line}"})
+    with pytest.raises(spice.SimulationError) as raised:
+        spice.run("deck\n.end\n", tmp_path / "run")
+    assert line in str(raised.value)
+
+
+# values
+
+@pytest.mark.parametrize("lines", [("gain_db = abc", "gain_db = 80.0"), ("gain_db = 80.0", "gain_db = abc")])
+def test_unparsed_value_stays_nan_in_either_order(lines):
+    found = spice.values("\n".join(lines) + "\npm_deg = 60.0\n")
+    assert math.isnan(found["gain_db"])
+    assert found["pm_deg"] == 60.0
+
+
+def test_last_good_value_wins():
+    assert spice.values("gain_db = 79.0\nGAIN_DB = 80.0\n") == {"gain_db": 80.0}
