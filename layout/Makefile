@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all drc clean
+.PHONY: all drc exits clean
 
 all: $(BUILD)/lpf_ota.gds
 
@@ -20,6 +20,16 @@ $(BUILD)/lpf_ota.gds: $(HERE)/lpf_ota.tcl $(HERE)/lib.tcl $(SIZES)
 	! grep -B2 -A2 "Error" $(BUILD)/lpf_ota.magic.log
 	test -s $@
 
+# trial views with mirrored exits on the inputs, for the balance the filter will see
+exits: $(BUILD)/lpf_ota_exits_m2.gds $(BUILD)/lpf_ota_exits_m4.gds
+
+$(BUILD)/lpf_ota_exits_%.gds: $(HERE)/lpf_ota_exits.tcl $(HERE)/lib.tcl $(BUILD)/lpf_ota.gds
+	rm -f $@
+	cd $(BUILD) && EXITS=$* BUILD=$(BUILD) $(MAGIC) $(HERE)/lpf_ota_exits.tcl \
+		< /dev/null > $(BUILD)/lpf_ota_exits_$*.magic.log 2>&1
+	! grep -B2 -A2 "Error" $(BUILD)/lpf_ota_exits_$*.magic.log
+	test -s $@
+
 # magic's own rules, a quick check before the kit's deck
 drc: $(HERE)/lpf_ota.tcl $(HERE)/lib.tcl $(SIZES)
 	mkdir -p $(BUILD)
@@ -29,4 +39,4 @@ drc: $(HERE)/lpf_ota.tcl $(HERE)/lib.tcl $(SIZES)
 	grep -q "magic drc: 0" $(BUILD)/lpf_ota.magic.log
 
 clean:
-	rm -f $(BUILD)/lpf_ota.gds $(BUILD)/lpf_ota.mag $(BUILD)/lpf_ota.magic.log
+	rm -f $(BUILD)/lpf_ota.gds $(BUILD)/lpf_ota.mag $(BUILD)/lpf_ota.magic.log $(BUILD)/lpf_ota_exits_*

@@ -9,6 +9,9 @@ set sizes [lay::read_sizes $sizes_path]
 set gap 0.5
 set ring_width 0.40
 set ring_gap 0.6
+set dummy_room 0.6
+set input_channel 2.4
+set input_x 0.6
 set channel 1.8
 set well_margin 0.62
 set well_space 1.8
@@ -59,10 +62,70 @@ proc mirror {items} {
     return [lreverse $items]
 }
 
-# top pmos row: gates on vbp below, sources up to the ring
-foreach {name drain} {M7a pa M7b pb M0 tailc} {
-    device $name p [lay::alternate vdd $drain [fingers $name]] vbp b [list $drain $drain]
+# a dummy finger at each end, on the end column's own net so that LVS drops it
+proc end_dummies {name side} {
+    global columns gates
+    set first [lindex $columns($name) 0]
+    set last [lindex $columns($name) end]
+    set columns($name) [concat [list $first] $columns($name) [list $last]]
+    set gates($name) [concat [list [list $first $side]] $gates($name) [list [list $last $side]]]
 }
+
+# units of two fingers in ABBA order from the outside in
+proc abba {units} {
+    set order {}
+    for {set i 0} {$i < $units} {incr i} {
+        lappend order [expr {($i % 4 == 0 || $i % 4 == 3) ? "a" : "b"}]
+    }
+    return $order
+}
+
+# a merged row of whole fingers; every device in it must share finger width and length
+proc merged {name type devices columns_list gates_list device_rails} {
+    global kind columns gates rails sizes
+    set first [lindex $devices 0]
+    foreach device $devices {
+        if {[lay::finger $sizes $device] != [lay::finger $sizes $first]
+                || [lay::size $sizes $device l] != [lay::size $sizes $first l]} {
+            error "$name: [join $devices {, }] must share finger width and length"
+        }
+    }
+    set kind($name) $type
+    set columns($name) $columns_list
+    set gates($name) $gates_list
+    set rails($name) $device_rails
+    dict set sizes $name l [lay::size $sizes $first l]
+    dict set sizes $name ng [llength $gates_list]
+    dict set sizes $name w [expr {[lay::finger $sizes $first] * [llength $gates_list]}]
+}
+
+# top pmos row: gates on vbp below, sources up to the ring
+foreach name {M7a M7b} {
+    if {[fingers $name] % 4} {error "$name: the common-centroid source row needs ng a multiple of 4"}
+}
+if {[fingers M7a] != [fingers M7b]} {error "M7a and M7b must have the same ng"}
+if {[fingers M0] % 2} {error "M0: ng must be even to end on vdd"}
+
+# the pmos sources split about M0, so that M7a, M7b and M0 share one centroid
+set half [abba [expr {[fingers M7a] / 2}]]
+set source_columns {vdd vdd}
+set source_gates {{vdd t}}
+foreach unit $half {
+    lappend source_columns p$unit vdd
+    lappend source_gates {vbp b} {vbp b}
+}
+for {set i 1} {$i <= [fingers M0]} {incr i} {
+    lappend source_columns [expr {$i % 2 ? "tailc" : "vdd"}]
+    lappend source_gates {vbp b}
+}
+foreach unit [lreverse $half] {
+    lappend source_columns p$unit vdd
+    lappend source_gates {vbp b} {vbp b}
+}
+lappend source_columns vdd
+lappend source_gates {vdd t}
+# each of pa and pb has a tailc rail on one side and the other on the other; vdd rails shield the stack
+merged sources p {M7a M7b M0} $source_columns $source_gates {vdd tailc pa pb tailc vdd}
 foreach {name drain} {MP2 np2 MP4 np4 MP5 np5} {
     device $name p [lay::alternate vdd $drain [fingers $name]] vbp b [list $drain]
 }
@@ -70,6 +133,8 @@ foreach {name drain} {MP2 np2 MP4 np4 MP5 np5} {
 # second pmos row: gates on vbpc above
 device M9a p [lay::alternate pa outn [fingers M9a]] vbpc t {pa outn pa outn}
 device M9b p [mirror [lay::alternate pb outp [fingers M9b]]] vbpc t {pb outp pb outp}
+end_dummies M9a b
+end_dummies M9b b
 device M0c p [lay::alternate tailc tail [fingers M0c]] vbpc t {tail tailc tail tailc}
 device MP2c p [lay::alternate np2 vbp [fingers MP2c]] vbpc t {np2 vbp}
 foreach {name source drain} {MP4c np4 vbnc MP5c np5 vbcm} {
@@ -83,14 +148,29 @@ device MI1 p [lay::alternate vdd pdb [fingers MI1]] pd t
 # upper nmos row: gates on vbnc below, sources of the bias devices up to the ring
 device M5a n [lay::alternate fa outn [fingers M5a]] vbnc b {outn fa outn}
 device M5b n [mirror [lay::alternate fb outp [fingers M5b]]] vbnc b {outp fb outp}
+end_dummies M5a t
+end_dummies M5b t
 device MN4 n [lay::alternate vss vbnc [fingers MN4]] vbnc b
 foreach {name drain} {MI2 pdb MS1 ibias MS2 vbcm MS3 vbnc MS4 cmfb} {
     device $name n [lay::alternate vss $drain [fingers $name]] pd b
 }
 
 # lower nmos row: gates on cmfb above, sources down to the ring
-device M3a n [lay::alternate vss fa [fingers M3a]] cmfb t {fa fa}
-device M3b n [mirror [lay::alternate vss fb [fingers M3b]]] cmfb t {fb fb}
+# the folding sinks interdigitated in units of two fingers, a dummy at each end
+foreach name {M3a M3b} {
+    if {[fingers $name] % 2} {error "$name: the interdigitated sinks need an even ng"}
+}
+if {[fingers M3a] != [fingers M3b]} {error "M3a and M3b must have the same ng"}
+set sink_columns {vss vss}
+set sink_gates {{vss b}}
+foreach unit [abba [expr {[fingers M3a]}]] {
+    lappend sink_columns f$unit vss
+    lappend sink_gates {cmfb t} {cmfb t}
+}
+lappend sink_columns vss
+lappend sink_gates {vss b}
+# vss rails shield fa and fb from the cmfb bar above and the ring below
+merged sinks n {M3a M3b} $sink_columns $sink_gates {vss fa fb fa fb vss}
 foreach {name drain} {MB1 ibias MB2 vbp} {
     device $name n [lay::alternate vss $drain [fingers $name]] ibias t
 }
@@ -106,14 +186,9 @@ if {[fingers M1a] != [fingers M1b] || [fw M1a] != [fw M1b] \
         || [lay::size $sizes M1a l] != [lay::size $sizes M1b l]} {
     error "M1a and M1b must be the same size"
 }
-set units [expr {[fingers M1a] / 2}]
-set order {}
-for {set i 0} {$i < 2 * $units} {incr i} {
-    lappend order [expr {($i % 4 == 0 || $i % 4 == 3) ? "a" : "b"}]
-}
 set pair_columns {tail tail}
 set pair_gates {{tail t}}
-foreach unit $order {
+foreach unit [abba [fingers M1a]] {
     if {$unit eq "a"} {
         lappend pair_columns fa tail
         lappend pair_gates {inp t} {inp t}
@@ -138,10 +213,10 @@ proc tallest {names} {
     foreach name $names {set most [expr {max($most, [fw $name])}]}
     return $most
 }
-set row_p1 {MP5 MP4 M7a M0 M7b MP2}
+set row_p1 {MP5 MP4 sources MP2}
 set row_p2 {MP5c MP4c M9a MI1 MS6 MS5 M0c MP3 M9b MP2c}
 set row_n1 {MS3 MS2 MS1 MI2 MS4 M5a MN4 M5b}
-set row_n2 {MB2 MB1 MN5 M3a M3b MB3}
+set row_n2 {MB2 MB1 MN5 sinks MB3}
 set row_inner {MI1 MS6 MS5}
 set switches {MS4 MI2 MS1 MS2 MS3}
 
@@ -171,15 +246,15 @@ proc middle {name} {
     return [expr {$x0($name) + [span $name] / 2.0}]
 }
 
-# top pmos row, around M0
-set x0(M0) [lay::g [expr {-[span M0] / 2.0}]]
-place_left M7a $x0(M0)
-set x0(M7b) [lay::g [expr {-$x0(M7a) - [span M7b]}]]
-place_left MP4 $x0(M7a)
+# top pmos row, the sources centred
+set x0(sources) [lay::g [expr {-[span sources] / 2.0}]]
+place_left MP4 $x0(sources)
 place_left MP5 $x0(MP4)
-place_right MP2 [right M7b]
+place_right MP2 [right sources]
+set pitch_sources [lay::pitch [lay::size $sizes sources l]]
+set middle_pa [expr {$x0(sources) + 0.15 + [lsearch $columns(sources) pa] * $pitch_sources}]
 
-# second pmos row: M9a and M9b under M7a and M7b unless the middle devices push them out
+# second pmos row: M9a and M9b under the outer source units unless the middle devices push them out
 set x0(M0c) [lay::g [expr {-[span M0c] / 2.0}]]
 # beside a shorter M9a or M0c the power-down devices keep so far away that the
 # thick-oxide layer magic draws around them never meets theirs in a notch (TGO.e, TGO.f)
@@ -190,7 +265,7 @@ set end_right [expr {[fw M0c] >= $p2_full - 1e-6 ? $inner_gap : 1.45}]
 set inner_left [expr {[span MI1] + [span MS6] + [span MS5] + 2 * $inner_gap + $end_left + $end_right}]
 set inner_right [expr {[span MP3] + 2 * $gap}]
 set inner [expr {max($inner_left, $inner_right)}]
-set edge [expr {min([middle M7a] + [span M9a] / 2.0, $x0(M0c) - $inner)}]
+set edge [expr {min($middle_pa + [span M9a] / 2.0, $x0(M0c) - $inner)}]
 set x0(M9a) [lay::g [expr {$edge - [span M9a]}]]
 set x0(M9b) [lay::g [expr {-$edge}]]
 set x [expr {[right M9a] + $end_left - $gap}]
@@ -216,32 +291,35 @@ if {[right MN4] + $gap > $x0(M5b)} {error "MN4 does not fit between M5a and M5b"
 set x [expr {$x0(M5a) - 0.5}]
 foreach name {MS4 MI2 MS1 MS2 MS3} {set x [place_left $name $x]}
 
-# lower nmos row: M3a under M5a, bias devices to the left and one to the right
-set x0(M3a) [lay::g [expr {min([middle M5a] - [span M3a] / 2.0, -$gap / 2.0 - [span M3a])}]]
-set x0(M3b) [lay::g [expr {-[right M3a]}]]
-set x $x0(M3a)
+# lower nmos row: the sinks centred, bias devices to the left beyond the cmfb lane and one to the right
+set x0(sinks) [lay::g [expr {-[span sinks] / 2.0}]]
+set x_cmfb [lay::g [expr {$x0(M5a) - 0.9}]]
+set x [expr {min($x0(sinks), $x_cmfb - 0.55)}]
 foreach name {MN5 MB1 MB2} {set x [place_left $name $x]}
-place_right MB3 [right M3b]
+# MB3 beyond M5b, so that its vbpc lane keeps clear of the fb and outp lanes
+place_right MB3 [expr {max([right sinks], [right M5b])}]
 
 # y placement, bottom up
 set y 0.0
 set outer_bottom $y
 set nmos_ring_bottom [expr {$y + $ring_width + 0.4}]
-set y_n2_top [lay::g [expr {$nmos_ring_bottom + $ring_width + $ring_gap + $n2_height}]]
+# the dummies' gate bars face the rings, hence the extra room there
+set y_n2_top [lay::g [expr {$nmos_ring_bottom + $ring_width + $ring_gap + $dummy_room + $n2_height}]]
 set y_n1 [lay::g [expr {$y_n2_top + $channel}]]
-set nmos_ring_top [lay::g [expr {$y_n1 + $n1_height + $ring_gap}]]
-set tail_well_bottom [expr {$nmos_ring_top + $ring_width + $well_margin}]
+set nmos_ring_top [lay::g [expr {$y_n1 + $n1_height + $ring_gap + $dummy_room}]]
+set y_inputs [lay::g [expr {$nmos_ring_top + $ring_width + ($well_margin + $input_channel) / 2.0}]]
+set tail_well_bottom [expr {$nmos_ring_top + $ring_width + $well_margin + $input_channel}]
 set tail_ring_bottom [expr {$tail_well_bottom + $well_margin}]
 set y_pair [lay::g [expr {$tail_ring_bottom + $ring_width + 0.3 + 0.52}]]
 set tail_ring_top [lay::g [expr {$y_pair + [fw M1a] + 0.52 + 0.3}]]
 set tail_well_top [expr {$tail_ring_top + $ring_width + $well_margin}]
 set vdd_well_bottom [expr {$tail_well_top + $well_space}]
 set vdd_ring_bottom [expr {$vdd_well_bottom + $well_margin}]
-set y_p2_top [lay::g [expr {$vdd_ring_bottom + $ring_width + $ring_gap + $p2_height}]]
+set y_p2_top [lay::g [expr {$vdd_ring_bottom + $ring_width + $ring_gap + $dummy_room + $p2_height}]]
 # a well tie between the pmos rows where they would stand too far from the ring (LU.a)
-set p_tie [expr {[tallest $row_p1] + $p2_height + $channel + 2 * $ring_gap > 34.0}]
+set p_tie [expr {[tallest $row_p1] + $p2_height + $channel + 2 * ($ring_gap + $dummy_room) > 34.0}]
 set y_p1 [lay::g [expr {$y_p2_top + $channel + ($p_tie ? 1.0 : 0.0)}]]
-set vdd_ring_top [lay::g [expr {$y_p1 + [tallest $row_p1] + $ring_gap}]]
+set vdd_ring_top [lay::g [expr {$y_p1 + [tallest $row_p1] + $ring_gap + $dummy_room}]]
 set vdd_well_top [expr {$vdd_ring_top + $ring_width + $well_margin}]
 set outer_top [expr {$vdd_well_top + $well_margin}]
 
@@ -395,6 +473,25 @@ proc near {x low high} {
     return $sorted
 }
 
+# rails of a matched pair run the whole row, so that both halves carry the same metal
+proc widen {name nets} {
+    global placed
+    set left [expr {[geometry $name x0] + 0.15}]
+    set right [expr {[geometry $name x1] - 0.15}]
+    set widened {}
+    foreach rail [dict get $placed($name) rails] {
+        lassign $rail net y
+        if {$net in $nets} {
+            lay::wire2 $y $left $right
+            set rail [list $net $y [lay::g [expr {$left - 0.15}]] [lay::g [expr {$right + 0.15}]]]
+        }
+        lappend widened $rail
+    }
+    dict set placed($name) rails $widened
+}
+widen sources {pa pb}
+widen sinks {fa fb}
+
 # gate strips
 set y_vbp [strip $row_p1 vbp]
 set p2_top {MP5c MP4c M9a M0c MP3 M9b MP2c}
@@ -404,7 +501,7 @@ foreach name $p2_top {
     lay::rect m1 $xl $yl $xr [expr {$y_vbpc_strip + 0.13}]
 }
 set y_vbnc [strip {M5a MN4 M5b} vbnc [expr {$x0(M5a) - 0.7}]]
-set y_cmfb [strip {M3a M3b} cmfb]
+set y_cmfb [strip {sinks} cmfb [expr {$x_cmfb - 0.25}]]
 set y_pd [strip {MS3 MS2 MS1 MI2 MS4} pd]
 set y_ibias [strip {MB2 MB1} ibias]
 set y_pdb [strip {MS6 MS5} pdb]
@@ -418,21 +515,21 @@ foreach side {a b} sign {-1 1} {
     set out_x [column M5$side $out [mid {*}[rail_span M9$side $out]]]
     if {![inside $out_x [rail_span M9$side $out]]} {error "$out: M5$side is not under M9$side"}
     set fold_x [column M5$side $fold 0.0]
-    if {![inside $fold_x [rail_span M3$side $fold]]} {carry M3$side $fold $fold_x}
+    if {![inside $fold_x [rail_span sinks $fold]]} {carry sinks $fold $fold_x}
     lane $out $out_x [concat [rails_y M5$side $out] $outputs]
     lassign [rail_span M9$side $upper] left right
-    lassign [rail_span M7$side $upper] other_left other_right
-    set upper_ys [concat [rails_y M9$side $upper] [rails_y M7$side $upper]]
+    lassign [rail_span sources $upper] other_left other_right
+    set upper_ys [concat [rails_y M9$side $upper] [rails_y sources $upper]]
     set preferred [expr {$out_x + 0.9 * $sign}]
     set low [expr {max($left, $other_left) + 0.15}]
     set high [expr {min($right, $other_right) - 0.15}]
     if {[catch {set upper_x [free_x $upper [near $preferred $low $high] $upper_ys]}]} {
         # no free place over both: the rails of M9 above the power-down devices come across
-        set upper_ys [rails_y M7$side $upper]
+        set upper_ys [rails_y sources $upper]
         foreach y [rails_y M9$side $upper] {
             if {$y > $y_inner + 1.9} {lappend upper_ys $y}
         }
-        if {[llength $upper_ys] == [llength [rails_y M7$side $upper]]} {error "$upper: no room for its lane"}
+        if {[llength $upper_ys] == [llength [rails_y sources $upper]]} {error "$upper: no room for its lane"}
         set upper_x [free_x $upper [near $preferred [expr {$other_left + 0.15}] [expr {$other_right - 0.15}]] $upper_ys]
         lassign [rail_span M9$side $upper] left right
         foreach y $upper_ys {
@@ -441,7 +538,7 @@ foreach side {a b} sign {-1 1} {
     }
     lane $upper $upper_x $upper_ys
     carry pair $fold $fold_x
-    lane $fold $fold_x [concat [rails_y M3$side $fold] [rails_y M5$side $fold] [rails_y pair $fold]]
+    lane $fold $fold_x [concat [rails_y sinks $fold] [rails_y M5$side $fold] [rails_y pair $fold]]
     set port_x($out) $out_x
 }
 
@@ -450,14 +547,19 @@ set tail_ring_y [expr {$tail_ring_top + $ring_width / 2.0}]
 lane tail 0.0 [concat [rails_y pair tail] [rails_y M0c tail]]
 lay::stack13 0.0 $tail_ring_y
 foreach x {-1.0 1.0} {
-    lane tailc $x [concat [rails_y M0c tailc] [rails_y M0 tailc]]
+    lane tailc $x [concat [rails_y M0c tailc] [rails_y sources tailc]]
 }
+
+# inputs brought down to mirrored pins in the channel under the pair
+lay::stack13 [expr {-$input_x}] [bar_mid pair inp]
+lane inp [expr {-$input_x}] {} [list $y_inputs [bar_mid pair inp]]
+lay::stack13 $input_x [bar_mid pair inn]
+lane inn $input_x {} [list $y_inputs [bar_mid pair inp]]
 
 # lanes of the bias nets, left of the signal path
 set x_vbcm [column MP5c vbcm]
 set x_vbnc [column MP4c vbnc]
 set x_vbp [lay::g [expr {$x0(MP5c) - 0.5}]]
-set x_cmfb [lay::g [expr {$x0(M5a) - 0.9}]]
 set x_pdb [lay::g [expr {$x_cmfb - 0.6}]]
 set x_pd [lay::g [expr {$x_pdb - 0.6}]]
 lassign [bar_box MB2 ibias] left
@@ -622,6 +724,9 @@ set nmos_ring_right [expr {$n_right + $ring_gap + $ring_width}]
 lay::ring p $nmos_ring_left $nmos_ring_bottom $nmos_ring_right [expr {$nmos_ring_top + $ring_width}]
 set outer_left [expr {min($nmos_ring_left - 0.4, $vdd_ring_left - 2 * $well_margin, $tail_ring_left - 2 * $well_margin) - $ring_width}]
 set outer_right [expr {max($nmos_ring_right + 0.4, $vdd_ring_right + 2 * $well_margin, $tail_ring_right + 2 * $well_margin) + $ring_width}]
+# outline centred on the mirror axis
+set outer_right [expr {max(-$outer_left, $outer_right)}]
+set outer_left [expr {-$outer_right}]
 lay::ring p $outer_left $outer_bottom $outer_right [expr {$outer_top + $ring_width}]
 foreach x [list [expr {$nmos_ring_left + 1.0}] 0.0 [expr {$nmos_ring_right - 1.0}]] {
     lay::rect m1 [expr {$x - 0.5}] [expr {$outer_bottom + 0.3}] [expr {$x + 0.5}] [expr {$nmos_ring_bottom + 0.1}]
@@ -631,8 +736,8 @@ foreach x [list [expr {$nmos_ring_left + 1.0}] 0.0 [expr {$nmos_ring_right - 1.0
 set y_channel [mid $tail_ring_top $vdd_ring_bottom]
 lay::pin vdd m1 0.0 $ring_centre_top
 lay::pin vss m1 0.0 [expr {$outer_bottom + $ring_width / 2.0}]
-lay::pin inp m1 [bar_centre pair inp] [bar_mid pair inp]
-lay::pin inn m1 [bar_centre pair inn] [bar_mid pair inn]
+lay::pin inp m3 [expr {-$input_x}] $y_inputs
+lay::pin inn m3 $input_x $y_inputs
 lay::pin outp m3 $port_x(outp) $y_channel
 lay::pin outn m3 $port_x(outn) $y_channel
 lay::pin cmfb m1 0.0 $y_cmfb
