@@ -71,6 +71,14 @@ proc end_dummies {name side} {
     set gates($name) [concat [list [list $first $side]] $gates($name) [list [list $last $side]]]
 }
 
+# the first rail stack that fits in a finger of width w
+proc fitting {w stacks} {
+    foreach stack $stacks {
+        if {[llength $stack] == 1 || ($w - 0.33) / ([llength $stack] - 1) >= 0.51} {return $stack}
+    }
+    error "no rail stack fits in a finger of $w um"
+}
+
 # units of two fingers in ABBA order from the outside in
 proc abba {units} {
     set order {}
@@ -125,7 +133,8 @@ foreach unit [lreverse $half] {
 lappend source_columns vdd
 lappend source_gates {vdd t}
 # each of pa and pb has a tailc rail on one side and the other on the other; vdd rails shield the stack
-merged sources p {M7a M7b M0} $source_columns $source_gates {vdd tailc pa pb tailc vdd}
+merged sources p {M7a M7b M0} $source_columns $source_gates \
+    [fitting [fw M7a] {{vdd tailc pa pb tailc vdd} {tailc pa pb tailc} {pa tailc pb}}]
 foreach {name drain} {MP2 np2 MP4 np4 MP5 np5} {
     device $name p [lay::alternate vdd $drain [fingers $name]] vbp b [list $drain]
 }
@@ -170,7 +179,8 @@ foreach unit [abba [expr {[fingers M3a]}]] {
 lappend sink_columns vss
 lappend sink_gates {vss b}
 # vss rails shield fa and fb from the cmfb bar above and the ring below
-merged sinks n {M3a M3b} $sink_columns $sink_gates {vss fa fb fa fb vss}
+merged sinks n {M3a M3b} $sink_columns $sink_gates \
+    [fitting [fw M3a] {{vss fa fb fa fb vss} {fa fb fa fb} {fa fb}}]
 foreach {name drain} {MB1 ibias MB2 vbp} {
     device $name n [lay::alternate vss $drain [fingers $name]] ibias t
 }
@@ -293,7 +303,30 @@ foreach name {MS4 MI2 MS1 MS2 MS3} {set x [place_left $name $x]}
 
 # lower nmos row: the sinks centred, bias devices to the left beyond the cmfb lane and one to the right
 set x0(sinks) [lay::g [expr {-[span sinks] / 2.0}]]
-set x_cmfb [lay::g [expr {$x0(M5a) - 0.9}]]
+# the lanes of the bias nets left of the signal path, cmfb, pdb and pd clear of those the bias cascodes fix
+proc column_at {name net} {
+    global x0 columns sizes
+    set index [lsearch $columns($name) $net]
+    if {$index < 0} {error "$name has no $net column"}
+    return [lay::g [expr {$x0($name) + 0.15 + $index * [lay::pitch [lay::size $sizes $name l]]}]]
+}
+proc clear_of {x others} {
+    foreach other $others {
+        if {abs($other - $x) < 0.6} {return 0}
+    }
+    return 1
+}
+set x_vbcm [column_at MP5c vbcm]
+set x_vbnc [column_at MP4c vbnc]
+set x_vbp [lay::g [expr {$x0(MP5c) - 0.5}]]
+set taken [list $x_vbcm $x_vbnc $x_vbp]
+set x [expr {$x0(M5a) - 0.9}]
+foreach net {cmfb pdb pd} {
+    while {![clear_of $x $taken]} {set x [expr {$x - 0.05}]}
+    set x_$net [lay::g $x]
+    lappend taken $x
+    set x [expr {$x - 0.6}]
+}
 set x [expr {min($x0(sinks), $x_cmfb - 0.55)}]
 foreach name {MN5 MB1 MB2} {set x [place_left $name $x]}
 # MB3 beyond M5b, so that its vbpc lane keeps clear of the fb and outp lanes
@@ -557,11 +590,7 @@ lay::stack13 $input_x [bar_mid pair inn]
 lane inn $input_x {} [list $y_inputs [bar_mid pair inp]]
 
 # lanes of the bias nets, left of the signal path
-set x_vbcm [column MP5c vbcm]
-set x_vbnc [column MP4c vbnc]
-set x_vbp [lay::g [expr {$x0(MP5c) - 0.5}]]
-set x_pdb [lay::g [expr {$x_cmfb - 0.6}]]
-set x_pd [lay::g [expr {$x_pdb - 0.6}]]
+if {$x_vbcm != [column MP5c vbcm] || $x_vbnc != [column MP4c vbnc]} {error "the bias lanes moved after placement"}
 lassign [bar_box MB2 ibias] left
 lassign [bar_box MB1 ibias] - - right
 set x_ibias ""
