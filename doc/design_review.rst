@@ -19,7 +19,7 @@ First review of the plan
      - Both cascodes at minimum length leave about 70 dB at the nominal output, above the 66 dB of ``ota_gain``, so the fault ``cascode_min_length`` is not caught.
      - high
      - ``ota_gain`` is the least gain over -1.6 V to +1.6 V differential output. The design is not weakened.
-     - The ``cascode_min_length`` fault entry. On the schematic netlist the patched OTA keeps 70.7 dB (ss_hot) to 71.8 dB (ff_cold) at the ends of the swing, so the fault is still not caught. It stays in the configuration and is listed in ``signoff/pending`` as a miss with these figures. The gelric prediction of the patched gain comes with the sizing tool (not built yet).
+     - The ``cascode_min_length`` fault entry. On the extracted netlist the patched OTA keeps 70.7 dB (ss_hot) to 71.8 dB (ff_cold) over the swing, so ``ota_gain`` alone does not catch it. Since F1 the fault names the design-target row ``ota_gain_margin`` (72 dB), which catches it at every corner. The gelric prediction of the patched gain comes with the sizing tool (not built yet).
    * - R2
      - A one-pole fit of the common-mode step misreads a 64.5 dB sample as 60.2 dB.
      - high
@@ -90,7 +90,7 @@ Three cases were raised from the plan and the specification without simulation. 
    * - S3
      - The crossings would run only the shortest benches (powerdown for ``lpf``, noise for ``lpf_ota``), which test neither gain nor settling.
      - Held. The crossings run ``ota_ac`` and ``settle`` for ``lpf_ota`` and ``lpf_cmfb``, and ``dctf`` and one ``cmrr`` sample for ``lpf``, each against its binding limit. The review of the bench found the plan's crossing list too short for the output swing (see C2 below), so ``ota_ac`` also runs at ss and fs at 85 C and 3.135 V.
-     - ``ota_ac`` at seven crossings, recorded in ``doc/lpf_ota.rst``. ``settle``, ``dctf`` and ``cmrr`` at the crossings are listed in ``signoff/pending``.
+     - ``ota_ac`` at seven crossings on the extracted netlist, recorded in ``doc/lpf_ota.rst`` with the run that made them. ``settle``, ``dctf`` and ``cmrr`` at the crossings are listed in ``signoff/pending``.
 
 Review of the first cell's changes
 ----------------------------------
@@ -122,4 +122,62 @@ The loop-gain testbench and the details that the plan leaves open in ``lpf_ota``
      - The ``powerdown`` bench will feed ibias from a source of its own and count only the vdd current.
      - The ``powerdown`` bench, not built yet.
 
-Checked and holding: 1 Gohm in the DC path instead of 1 Tohm leaves gain_db, pm_deg, ugf and gbw unchanged to five digits (a run with 1e15 ohm at AC only); the gain read at 1 Hz agrees with the open-loop DC slope within 0.01 dB at 0 V and 0.09 dB at +/-1.6 V; the common-mode error of the bench's loop gain of 2 is at most 7.6 mV and moves gain_db by at most 0.07 dB; the OTA returns to its operating point within 0.8 us after pd falls; the tail cascode stays in saturation up to an input common mode of 1.79 V at ss, -40 C and 3.135 V. Not checked: 3.465 V, offset and mismatch, noise, and every bench of ``lpf_cmfb`` and ``lpf``.
+Checked and holding: 1 Gohm in the DC path instead of 1 Tohm leaves gain_db, pm_deg, ugf and gbw unchanged to five digits (a run with 1e15 ohm at AC only); the gain read at 1 Hz agrees with the open-loop DC slope within 0.01 dB at 0 V and 0.09 dB at +/-1.6 V; the common-mode error of the bench's loop gain of 2 is at most 7.6 mV and moves gain_db by at most 0.07 dB; the OTA returns to its operating point within 0.8 us after pd falls; the tail cascode keeps its VDS above its Vdsat up to an input common mode of 1.87 V at ss, -40 C and 3.135 V (``gelric op --param vcmi``, commit 95bc328; the review's first figure, 1.79 V, named no run). Not checked: 3.465 V, offset and mismatch, noise, and every bench of ``lpf_cmfb`` and ``lpf``.
+
+Review of the landed lpf_ota
+----------------------------
+
+After ``lpf_ota`` landed, its figures were measured again with decks of the reviewer's own, its layout was read, and eleven small bugs were planted one at a time in copies of the project. Nine of them passed ``make test``. Each finding below gives the failing case, the fix taken and what covers it now. The figures of the fixes name the run that made them in ``doc/lpf_ota.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - ``vecmin`` changed to ``vecmax`` for the gain or the phase margin in ``benches/ota_ac.sp``, or ``180 + ph_unity`` changed to ``180 - ph_unity``, and every test passed.
+     - A behavioural stand-in of the OTA whose gain and margin depend on the output level, and a bench that voids a run whose loop gain at 1 Hz is under 20 dB or has a real part that is not positive.
+     - ``tests/test_ota_ac.py``: the weak gain and the weak margin each at -1.6 V and at +1.6 V, a two-pole margin worked out exactly (within 1 deg), exchanged outputs and inputs, a loop gain near 1, and cases just inside and past both guards.
+   * - T2
+     - The exit code ignored, or "simulation(s) aborted", "Timestep too small" or "no such command" dropped from the error pattern of ``gelric/spice.py``, and every test passed. ``values()`` read "abc" then "80.0" as 80.0.
+     - A name that once failed to parse stays unparsed in either order.
+     - ``tests/test_spice.py``: an operating point with no solution, a missing include, a stand-in ngspice that exits 1, a run past its limit, and a stand-in that prints each error line alone and exits 0.
+   * - T3
+     - ``nan``, ``inf`` and ``true`` were taken as sizes, and an unknown device name was accepted. Changing ``<= 0`` to ``< 0`` or removing the whole-number check on ng passed every test.
+     - ``gelric/sizes.py`` refuses non-finite, boolean and unknown entries and keys other than w, l and ng.
+     - ``tests/test_sizes.py`` with the rows of ``tests/cases/sizes_entries.toml``: w = 0, l = -1, ng = 0, ng = 2.5, nan, inf, true and an unknown device fail, and values just inside pass.
+   * - T4
+     - The garbled records never reached the finite check or the through-zero check of ``slope_at_zero``, because a later check raised too.
+     - Each check has a message of its own, and the finite check covers the input as well.
+     - ``tests/test_openloop.py``, one record for each check, matched on its message.
+   * - T5
+     - ``make design`` dropped a figure missing at every corner from its table.
+     - ``gelric run`` prints the table and then exits non-zero when any figure of the bench is missing or not finite at any corner.
+     - ``tests/test_run.py``.
+   * - L1
+     - ``inp`` left the pair above its row and ``inn`` below it. Trial metal2 exits of 13.5 um left inp 0.88 fF above inn.
+     - Both inputs come down on metal3 lanes of equal length to mirrored pins at -0.6 um and +0.6 um in a channel under the pair, and the outline is centred on the axis. Trial exits on metal4 straight down leave inp 0.03 fF above inn. Metal2 exits along the channel leave 0.21 fF, because they cross the bias lanes of the left side, so the filter must use metal4.
+     - ``tests/test_layout.py`` (mirrored pins of inp and inn and of outp and outn, centred outline) and the trial views of ``make -f layout/Makefile exits``.
+   * - L2
+     - M3a and M3b, and M7a and M7b, were blocks 30 um apart, and only the input pair had end dummies.
+     - The folding sinks are interdigitated in ABBA units under the pair, M7a and M7b are split about M0 on one diffusion so that all three share a centroid, and every matched row ends in dummy fingers. The rails of each pair run the whole row with matching neighbours. The extracted pairs differ by 0.02 fF (inp, inn), 0.08 fF (outp, outn), 0.12 fF (fa, fb) and 0.44 fF (pa, pb).
+     - DRC and LVS in every sign-off run, and ``layout/sweep.py`` at 84 other sets of sizes. The layout check of rings, arrays and dummies is not built yet (``gelric:layout-check``).
+   * - L3
+     - The n-well of the input pair (450 um2 on ``tail``) has no junction capacitance in the extracted netlist.
+     - ``ota_ac`` was run with 76 fF from tail to vss added, the kit's n-well diode at 0 V. No figure moved at the fifth decimal, since the tail is a common-mode node, so no open item was added.
+     - The run recorded in ``doc/lpf_ota.rst``. The filter's ``cmrr`` and ``settle`` benches are to repeat it when they exist.
+   * - X1
+     - ``xschem/lpf_ota.sch`` was a grid of devices joined by labels only.
+     - The schematic is drawn with wires as a folded cascode, and ``gelric write`` changes only w, l and ng.
+     - ``tests/test_schematic.py``: the netlist of the drawn sheet equals the device list, every signal-path net is joined by wires alone, a rewrite changes only the sizes, and a sheet with a missing, doubled, unknown or mistyped device is refused. ``[[rebuilt]]`` holds the committed sheet.
+   * - F1
+     - ``cascode_min_length`` keeps 70.7 dB to 71.8 dB on the extracted OTA, above the 66 dB of ``ota_gain``.
+     - The design-target rows ``ota_gain_margin`` and ``ota_gain_margin_low_supply``, 72 dB over the swing at every corner and at 3.135 V at the hot corners. The specification's row alone does not catch the fault, and the design target does. The design was not changed.
+     - The ``cascode_min_length`` fault entry, which now fails ``spec:ota_gain_margin`` at every corner (71.77 dB at ff_cold is the closest, 0.23 dB under).
+   * - D1
+     - Figures named no run, and some disagreed: 1.85 V against 1.79 V for the tail cascode's limit, R1's fault figures called schematic figures, two 3.465 V crossings that ``gelric run`` could not reproduce, seven crossings claimed and six listed, and centroids given as 0.28 um apart.
+     - Every figure in ``doc/lpf_ota.rst`` names its command and commit. The tail cascode's limit is 1.87 V by ``gelric op --param vcmi``, R1 names the extracted netlist, ``gelric.corners.CROSSINGS`` holds the 3.465 V points and ss at -40 C and 3.135 V, the crossings table lists seven points, and the centroids are 0.55 um apart.
+     - This page and ``doc/lpf_ota.rst``.

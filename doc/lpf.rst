@@ -71,3 +71,8 @@ Benches to come
 ---------------
 
 Besides the benches of the plan, a bench with unequal references runs both fb levels and checks the Vi2 gain and sign against Vi1. The ``powerdown`` bench feeds ibias from a source of its own and counts only the vdd current, because the power-down switch sinks the reference current to vss. The crossings run ``dctf`` and one ``cmrr`` sample against their binding limits.
+
+Routing to the OTA
+------------------
+
+``lpf_ota`` is placed on the filter's axis, with its own axis at its x = 0 and its outline centred on it. Its inputs are metal3 pins at x = -0.6 um (inp, the vinp half) and +0.6 um (inn) in a channel under the input pair, and its outputs are mirrored metal3 pins outn (left) and outp (right). The top-plate nets reach inp and inn on metal4 from below the OTA. In a trial on the extracted OTA, metal4 exits straight down left inp 0.03 fF above inn, while metal2 exits along the channel to the cell's sides left 0.21 fF, because they cross bias lanes that only the left side has (``doc/lpf_ota.rst``, commit 95bc328).

@@ -3,7 +3,7 @@ lpf_ota
 
 ``lpf_ota`` is the fully differential folded-cascode OTA of the filter. A PMOS input pair with a cascoded PMOS tail folds into NMOS sinks, whose gates are the common-mode feedback input ``cmfb``, and the output branches are NMOS and PMOS cascodes. A wide-swing cascode bias generator fed by ``ibias`` sets every bias voltage, and ``pd`` turns the cell off. Every device is an sg13_hv_nmos or sg13_hv_pmos.
 
-The sizes are in ``design/lpf_ota.sizes.toml``. ``python3 -m gelric write`` writes ``xschem/lpf_ota.sch`` and ``.sym`` from them, and ``layout/lpf_ota.tcl`` reads the same file to draw the layout in Magic. The sizes come from a short gm/ID sweep at tt, 27 C, starting from the plan's baseline budget. The sizing tool will regenerate the file.
+The sizes are in ``design/lpf_ota.sizes.toml``. The schematic ``xschem/lpf_ota.sch`` and its symbol are drawn in xschem, the signal path as two mirrored columns (PMOS sources, PMOS cascodes, outputs, NMOS cascodes, folding sinks) with the tail and the input pair between them, and the bias generator and power-down below. ``python3 -m gelric write`` writes the w, l and ng of each device from the sizes file into the drawn sheet and changes nothing else, and ``layout/lpf_ota.tcl`` reads the same file to draw the layout in Magic. The sizes come from a short gm/ID sweep at tt, 27 C, starting from the plan's baseline budget. The sizing tool will regenerate the file.
 
 Ports
 -----
@@ -22,7 +22,7 @@ Ports
    * - inp, inn
      - input
      - common mode 1.2 V
-     - ``outp`` follows ``inp``
+     - ``outp`` follows ``inp``; metal3 pins mirrored about the cell's axis
    * - outp, outn
      - output
      - common mode 1.65 V, +/-0.8 V each
@@ -87,12 +87,12 @@ Circuit
      - power-down inverter and switches
      - minimum length
 
-The input pair sits in its own n-well tied to the tail, which removes its body effect and keeps the tail cascode in saturation up to an input common mode of about 1.85 V at ss, -40 C and 3.135 V (schematic netlist, the operating point of the ota_ac testbench with vcmi swept). The NMOS mirrors of the bias generator are not cascoded, because the folding sinks are set by the common-mode feedback and only vbcm depends on them. The PMOS reference is cascoded like the output branches, so the tail and the PMOS sources copy it within a few per cent.
+The input pair sits in its own n-well tied to the tail, which removes its body effect. At ss, -40 C and 3.135 V the tail cascode M0c keeps its VDS above its Vdsat up to an input common mode of 1.87 V, although its gm/gds has already fallen from 639 at 1.2 V to 64 at 1.80 V (``python3 -m gelric op --corner ss_cold_low --param vcmi=V`` on the schematic netlist at commit 0c81108, V stepped by 10 mV). The filter holds the input common mode at 1.2 V and moves it by at most 0.16 V. The NMOS mirrors of the bias generator are not cascoded, because the folding sinks are set by the common-mode feedback and only vbcm depends on them. The PMOS reference is cascoded like the output branches, so the tail and the PMOS sources copy it within a few per cent.
 
 Operating point
 ---------------
 
-At tt, 27 C, in the ``ota_ac`` testbench at 0 V differential output (``python3 -m gelric op``, schematic netlist):
+At tt, 27 C, in the ``ota_ac`` testbench at 0 V differential output (``python3 -m gelric op``, schematic netlist, commit 0c81108):
 
 .. list-table::
    :header-rows: 1
@@ -138,18 +138,85 @@ At tt, 27 C, in the ``ota_ac`` testbench at 0 V differential output (``python3 -
      - 802
      - 1.13
 
-The vdd current is 69.3 uA at tt (68.8 uA to 70.0 uA over the five corners) without the 2 uA reference: 30.4 uA in the tail, 2 x 15.2 uA in the PMOS sources and 8.5 uA in the bias generator.
+The vdd current is 69.3 uA at tt (68.8 uA at ss_hot to 70.1 uA at ff_cold) without the 2 uA reference: 30.4 uA in the tail, 2 x 15.2 uA in the PMOS sources and 8.5 uA in the bias generator. These are the sums of the drain currents of M0, M7a, M7b and MP2 to MP5 that ``python3 -m gelric op --corner CORNER`` prints at commit 0c81108.
 
 Layout
 ------
 
-``make layout`` runs ``layout/lpf_ota.tcl`` in Magic and writes ``build/lpf_ota.gds``. The generator draws every device itself from the sizes file, so a change of size needs no edit of the script. It was run, and passed DRC, LVS and extraction, with every width halved, every width doubled, the cascodes of the fault at minimum length and 81 random sets of widths and lengths.
+``make layout`` runs ``layout/lpf_ota.tcl`` in Magic and writes ``build/lpf_ota.gds``. The generator draws every device itself from the sizes file, so a change of size needs no edit of the script. ``python3 layout/sweep.py`` builds the cell at other sizes and runs DRC and LVS on each. At commit 95bc328 every set passed: every width halved, every width doubled, the cascodes of the fault at minimum length and 80 random sets of finger widths and lengths (``--random 20 --seed 7`` and ``--random 60 --seed 11``). The random sets keep one finger size within each matched group, because the generator requires it.
 
-The PMOS devices sit in one n-well with an n-tap ring tied to vdd, in two rows: the current sources (MP5, MP4, M7a, M0, M7b, MP2) on vbp, and under them the cascodes (MP5c, MP4c, M9a, M0c, M9b, MP2c) on vbpc, with MP3 and the power-down PMOS devices between them. The input pair has its own n-well and n-tap ring tied to the tail. It is one row of two-finger units in ABBA order with a dummy finger at each end, whose gate, source, drain and body are on the tail so that LVS drops them. With ten fingers a side each half has five units, so the two centroids sit 0.28 um apart. Twelve fingers a side would put the centroids together, but in a trial build the layout then loaded inp 1.0 fF more than inn and fa 1.1 fF more than fb. The OTA inputs are part of the switched top-plate nets, whose imbalance the CMRR budget holds to 0.2 fF, so ten fingers are kept. The NMOS devices (M5a, MN4, M5b over M3a, M3b, with the bias and power-down devices beside them) sit in a p-tap ring tied to vss, and an outer p-tap ring tied to vss surrounds the cell. The a and b devices are mirrored about the centre line. Every port is labelled on metal in the top cell.
+The cell is drawn about a vertical axis at x = 0, and every a device has its b device mirrored about it. The PMOS devices sit in one n-well with an n-tap ring tied to vdd, in two rows. The upper row holds the current sources on vbp. M7a, M7b and M0 share one diffusion in the order dummy, M7a, M7b, M0, M7b, M7a, dummy (two-finger units), so the two PMOS sources and the tail share one centroid at the axis, with MP4 and MP5 to the left and MP2 to the right. Under it the cascodes on vbpc are MP5c, MP4c, M9a, M0c, MP3, M9b and MP2c, with the power-down PMOS devices between M9a and M0c. The input pair has its own n-well and n-tap ring tied to the tail. It is one row of two-finger units in ABBA order. With ten fingers a side each half has five units, so the two centroids sit 0.2 of a unit, 0.55 um, apart. Twelve fingers a side would put the centroids together, but in a trial build of the earlier layout that loaded inp 1.0 fF more than inn, so ten fingers are kept. The NMOS devices sit in a p-tap ring tied to vss. Their upper row holds the power-down switches, M5a, MN4 and M5b. The lower row holds MB2, MB1 and MN5 on the left and MB3 beyond M5b on the right, with the folding sinks between them. The sinks are interdigitated on one diffusion centred under the pair, in ABBA units of two fingers whose two centroids coincide. An outer p-tap ring tied to vss surrounds the cell, and its outline is centred on the axis.
 
-The bias, cmfb and pd lanes run on the left side only, so outn has neighbours that outp does not. The extracted wiring capacitances of the pairs still agree within 1 %: outp and outn 8.88 fF and 8.93 fF, fa and fb 17.92 fF and 17.90 fF, inp and inn 22.72 fF and 22.69 fF.
+Every matched row ends in a dummy finger at each end, on the same diffusion. Where the end column is a supply (the source row on vdd, the sinks on vss, the pair on the tail), the dummy's gate, source and drain are on that supply. The cascodes M5a, M5b, M9a and M9b end on signal nets, so their dummies take the gate, source and drain of the end column's net (fa, fb, pa, outn, pb, outp). LVS drops a dummy whose terminals are all on one net, but not one whose gate is on a supply while its source and drain are on a signal net, which is why the cascode dummies are tied to their own node. Each dummy's gate bar faces the nearest ring, which needs 0.6 um more room there.
 
-In the sign-off run of ``.ci/run`` on a fresh clone at commit c5da3fa the cell is clean in the kit's DRC deck, matches its schematic in LVS (32 devices, 10 ports), and extracts with 253 fF of wiring capacitance. Its area is 3397 um2.
+The rails of a matched pair run the whole row, so both nets carry the same metal. In the source row pa and pb lie between two tailc rails, and in the sinks fa and fb alternate, each with a vss rail beyond it, so the two nets of each pair see the same neighbours and the cmfb bar and the ibias track above are shielded from both.
+
+Both inputs come down from the pair's gate bars on metal3 lanes at x = -0.6 um (inp) and +0.6 um (inn), either side of the tail lane, to pins in a 2.4 um channel between the pair's n-well and the NMOS ring. The lanes run the same length, and inn's runs on above its via to the height of inp's. The filter is to reach the pins from below on metal4, as the trial below shows.
+
+In the sign-off run of ``.ci/run`` on a fresh clone at commit 95bc328 the cell is clean in the kit's DRC deck, matches its schematic in LVS (32 devices, 10 ports), and extracts with 288 fF of wiring capacitance. It is 65.3 um by 63.7 um, 4157 um2. The landed layout (commit ef1e635) was 57.7 um by 58.9 um, 3397 um2. Centring the outline on the axis adds about 350 um2, because the bias lanes and the power-down switches lie on the left. The dummies' room and the input channel add about 310 um2.
+
+Balance of the extracted pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wiring capacitance of each net to all others is the sum of the coupling capacitors of its pieces in the extracted netlist (``python3 -m gelric nets build/signoff/lpf/netlists/lpf_ota.spice NET ...`` after the sign-off run of ``.ci/run`` on a fresh clone, commits ef1e635 and 95bc328).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - ef1e635 (fF)
+     - 95bc328 (fF)
+     - difference at 95bc328 (fF)
+   * - inp, inn
+     - 22.72, 22.69
+     - 24.93, 24.91
+     - +0.02
+   * - outp, outn
+     - 8.88, 8.93
+     - 10.00, 10.08
+     - -0.08
+   * - fa, fb
+     - 17.92, 17.90
+     - 27.37, 27.24
+     - +0.12
+   * - pa, pb
+     - 9.27, 9.26
+     - 14.11, 14.55
+     - -0.44
+
+Of the pa and pb difference, np4 on the left and np2 on the right, which are neighbours in mirror positions, take 0.38 fF and 0.30 fF. Most of the rest is vbpc, whose diode MP3 and whose lane to MB3 lie on the b side.
+
+Inputs with mirrored exits
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make -f layout/Makefile exits`` writes two trial views, ``build/lpf_ota_exits_m2.gds`` with metal2 exits from the pins along the input channel to the cell's left and right edges (31.9 um each), and ``build/lpf_ota_exits_m4.gds`` with metal4 exits from the pins straight down to 2 um below the cell (22.7 um each). Each view was copied over ``build/lpf_ota.gds`` in a copy of the project and extracted with ``signoff extract signoff/lpf.toml lpf_ota`` at commit 95bc328.
+
+.. list-table::
+   :header-rows: 1
+
+   * - exits
+     - inp (fF)
+     - inn (fF)
+     - inp - inn (fF)
+   * - none (the cell)
+     - 24.93
+     - 24.91
+     - +0.02
+   * - metal2 along the channel
+     - 27.72
+     - 27.51
+     - +0.21
+   * - metal4 straight down
+     - 27.13
+     - 27.10
+     - +0.03
+
+The metal2 exits cross the bias, pd and pdb lanes that lie on the left side only, which leaves 0.21 fF, over the 0.2 fF that the CMRR budget allows the switched top-plate nets in all. The metal4 exits pass over mirrored parts of the cell and keep 0.03 fF. The filter therefore brings its top-plate nets to these pins on metal4 from below. As a second figure, the metal2 exit's area and fringe capacitance to the substrate by the values of Magic's extraction rules (18.18 aF/um2 and 34.80 aF/um for each edge, 0.3 um by 31.9 um) is 2.39 fF, against the 2.78 fF (inp) and 2.60 fF (inn) that the extraction adds. The rest is the crossings with the metal3 lanes, of which the inp side has more.
+
+N-well of the input pair
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input pair's n-well is tied to the tail. It is 450.2 um2 with 94.4 um of edge, and the extracted netlist holds no capacitance between tail and vss, because Magic's extraction does not model well junctions. The kit's n-well diode (``ddnwpsub`` in ``diodes.lib``, 70.1 aF/um2 and 471 aF/um at 0 V) gives 76 fF at 0 V and about 45 fF at the tail's 2 V. A copy of the extracted netlist with 76 fF from a piece of tail to vss gave the same ``ota_ac`` figures at all five corners to five decimal places (``python3 -m gelric run ota_ac --netlist COPY`` against the plain netlist, commit 95bc328). The tail is a common-mode node, which a differential loop-gain bench cannot see, so no row of ``lpf_ota`` moves and no open item is listed for it. The filter's ``cmrr`` and ``settle`` benches can see it, and are to be run once with the same estimate when they exist.
 
 Results
 -------
@@ -158,7 +225,7 @@ Results
 
 gain_db is the least of the five DC differential gains, read as the OTA's output over its input at 1 Hz. pm_deg is the least phase margin of the Tian loop gain, ugf_mhz its unity-gain frequency at 0 V, and gbw_mhz that frequency divided by the feedback factor there.
 
-Extracted netlist (``rc``), sign-off run of ``.ci/run`` on a fresh clone at commit c5da3fa:
+Extracted netlist (``rc``), sign-off run of ``.ci/run`` on a fresh clone at commit 95bc328:
 
 .. list-table::
    :header-rows: 1
@@ -171,43 +238,45 @@ Extracted netlist (``rc``), sign-off run of ``.ci/run`` on a fresh clone at comm
      - gbw_mhz
    * - tt
      - 76.36
-     - 79.76
-     - 86.27
-     - 15.34
-     - 17.13
+     - 79.75
+     - 85.42
+     - 15.19
+     - 16.96
    * - ss_hot
      - 75.72
-     - 79.87
-     - 86.48
-     - 13.15
-     - 14.67
+     - 79.86
+     - 85.63
+     - 13.01
+     - 14.52
    * - ff_cold
      - 76.55
      - 79.72
-     - 85.91
-     - 18.50
-     - 20.68
+     - 85.02
+     - 18.33
+     - 20.48
    * - sf_cold
      - 76.78
      - 79.99
-     - 85.91
-     - 18.26
-     - 20.41
+     - 84.99
+     - 18.08
+     - 20.20
    * - fs_hot
      - 75.71
-     - 79.61
-     - 86.48
-     - 13.30
-     - 14.84
+     - 79.60
+     - 85.67
+     - 13.17
+     - 14.69
 
-``ota_gain`` (at least 66 dB) and ``ota_pm`` (at least 55 deg) are met at every corner.
+``ota_gain`` (at least 66 dB), ``ota_pm`` (at least 55 deg) and the design target ``ota_gain_margin`` (at least 72 dB) are met at every corner, and ``ota_gain_low_supply`` and ``ota_gain_margin_low_supply`` give 75.54 dB (ss_hot) and 75.53 dB (fs_hot) at 3.135 V. Against the landed layout (86.27 deg and 76.36 dB at tt in the run of commit c5da3fa) the dummies lowered the phase margin by about 0.9 deg and left the gain unchanged to 0.01 dB.
 
-The gain at 0 V output agrees with the slope of an open-loop DC transfer of the schematic netlist (``gelric.openloop``) within 0.01 dB at tt, which the test ``tests/test_gain.py`` holds to 0.5 dB.
+The bench also voids a run whose Tian loop gain at 1 Hz is under 20 dB or has a real part that is not positive, which a dead OTA or exchanged outputs would give. Its picks of the least gain and the least margin are held by ``tests/test_ota_ac.py`` on a behavioural stand-in of the OTA, whose weak point lies first at -1.6 V and then at +1.6 V, and whose two-pole phase margin the test works out exactly.
+
+The gain at 0 V output agrees with the slope of an open-loop DC transfer of the schematic netlist (``gelric.openloop``) within 0.005 dB at tt (79.768 dB and 79.763 dB at commit 95bc328), which the test ``tests/test_gain.py`` holds to 0.5 dB.
 
 Crossings
 ---------
 
-``ota_ac`` was run once outside CI on the extracted netlist at the crossings of the operating ranges, with ``signoff sim signoff/lpf.toml ota_ac --corner CORNER --at ...``. The capacitor corners do not reach this bench, whose capacitors are ideal, so ss with bcs and ff with wcs capacitors repeat ss_hot and ff_cold. Every crossing meets ``ota_gain`` and ``ota_pm``.
+``ota_ac`` was run once outside CI on the extracted netlist at the crossings of the operating ranges, with ``signoff sim signoff/lpf.toml ota_ac --corner CORNER --at temp=T --at vdd=V`` at commit 95bc328, CORNER giving the process. These are the points of the plan, ss at -40 C and ff at 85 C and 3.135 V, together with ss at -40 C and 3.135 V, ss and fs at 85 C and 3.135 V, and both ends at 3.465 V. The capacitor corners do not reach this bench, whose capacitors are ideal, so ss with bcs and ff with wcs capacitors repeat ss at 85 C and ff at -40 C. Every crossing meets ``ota_gain``, ``ota_pm`` and ``ota_gain_margin``.
 
 .. list-table::
    :header-rows: 1
@@ -219,31 +288,37 @@ Crossings
    * - ss, -40 C, 3.3 V
      - 76.63
      - 79.86
-     - 86.00
+     - 85.09
+   * - ss, -40 C, 3.135 V
+     - 76.60
+     - 79.85
+     - 85.09
    * - ff, 85 C, 3.135 V
-     - 75.74
-     - 79.70
-     - 86.43
+     - 75.73
+     - 79.69
+     - 85.61
    * - ss, 85 C, 3.135 V
      - 75.54
      - 79.85
-     - 86.48
+     - 85.64
    * - fs, 85 C, 3.135 V
-     - 75.54
+     - 75.53
      - 79.59
-     - 86.49
+     - 85.68
    * - ff, -40 C, 3.465 V
      - 76.54
      - 79.73
-     - 85.90
+     - 85.01
    * - ss, 85 C, 3.465 V
      - 75.72
      - 79.88
-     - 86.47
+     - 85.63
 
-The ss and fs crossings at 85 C and 3.135 V are not in the plan's list. They were added after the design review showed that an OTA with a low cascode bias passes the plan's crossings and fails there (design review C2). The case is kept as the row ``ota_gain_low_supply`` of ``signoff/lpf.toml``, which every sign-off run measures at ss_hot and fs_hot with a 3.135 V supply on the extracted netlist. ``python3 -m gelric run ota_ac --corner NAME`` runs the same crossings on the schematic netlist.
+The ss and fs crossings at 85 C and 3.135 V are not in the plan's list. They were added after the design review showed that an OTA with a low cascode bias passes the plan's crossings and fails there (design review C2). The case is kept as the rows ``ota_gain_low_supply`` and ``ota_gain_margin_low_supply`` of ``signoff/lpf.toml``, which every sign-off run measures at ss_hot and fs_hot with a 3.135 V supply on the extracted netlist.
+
+``python3 -m gelric run ota_ac --corner NAME`` runs the same points on the schematic netlist, under the names of ``gelric.corners.CROSSINGS`` (ss_cold, ss_cold_low, ff_hot_low, ss_hot_low, fs_hot_low, ff_cold_high, ss_hot_high, ss_bcs and ff_wcs). At commit 95bc328 they gave 75.55 dB (fs_hot_low) to 76.64 dB (ss_cold) of least gain and 85.75 deg (ff_cold_high, ff_wcs) to 86.37 deg of phase margin.
 
 Fault
 -----
 
-``cascode_min_length`` (``tests/faults/cascode_min_length.patch``) sets M5a and M5b to 0.45 um and M9a and M9b to 0.40 um in the sizes file, and the fault's build regenerates the schematic, the netlist and the layout. The extracted OTA then keeps 71.29 dB (tt), 70.70 dB (ss_hot), 71.77 dB (ff_cold), 71.61 dB (sf_cold) and 70.82 dB (fs_hot) over the whole swing, above the 66 dB of ``ota_gain``, so the fault is not caught. The design keeps its margin, and the fault stays listed in ``signoff/pending`` as a miss.
+``cascode_min_length`` (``tests/faults/cascode_min_length.patch``) sets M5a and M5b to 0.45 um and M9a and M9b to 0.40 um in the sizes file, and the fault's build writes the sizes into the schematic and rebuilds the netlist and the layout. The extracted OTA then keeps 71.29 dB (tt), 70.69 dB (ss_hot), 71.77 dB (ff_cold), 71.61 dB (sf_cold) and 70.82 dB (fs_hot) over the whole swing (fault run of the sign-off in ``.ci/run`` at commit 95bc328). The specification's row ``ota_gain`` (66 dB) alone does not catch the fault. The design target ``ota_gain_margin``, 72 dB at every corner (6 dB over the specification for mismatch and the supply range), does, and the fault names that row. At ff_cold the fault falls only 0.23 dB under the target. The design was not changed for this.

@@ -75,11 +75,17 @@ def check(name, sizes, folder):
         return name, "build failed", reason
     judged = subprocess.run(["signoff", "run", "signoff/lpf.toml", "--only", "drc,lvs"], cwd=copy, env=environment,
                             capture_output=True, text=True)
-    verdicts = re.findall(r"^(PASS|FAIL)\s+(\w+)\s+(.*)$", judged.stdout, re.M)
-    if len(verdicts) != 2:
-        return name, "no verdict", judged.stdout.strip().splitlines()[-1:] or ["no output"]
-    failed = [f"{check} {text}" for status, check, text in verdicts if status != "PASS"]
-    return name, "fail" if failed else "pass", "; ".join(failed)
+    return (name, *verdict(judged.stdout))
+
+
+def verdict(output):
+    """pass only when drc and lvs each have one line and both say PASS."""
+    found = re.findall(r"^(\w+)\s+(drc|lvs)\s+(.*)$", output, re.M)
+    if sorted(check for _, check, _ in found) != ["drc", "lvs"]:
+        lines = output.strip().splitlines()
+        return "no verdict", lines[-1] if lines else "no output"
+    failed = [f"{check} {status} {text}" for status, check, text in found if status != "PASS"]
+    return ("fail" if failed else "pass"), "; ".join(failed)
 
 
 def main():

@@ -16,11 +16,11 @@ Sign-off of the cells, with layouts built from source:
 
     make signoff
 
-`make views` builds the netlist, the layout and the regenerated schematic into `build/`. `python3 -m gelric write` regenerates `xschem/lpf_ota.sch` and `.sym` from `design/lpf_ota.sizes.toml`.
+`make views` builds the netlist, the layout and the rewritten schematic into `build/`. The schematic `xschem/lpf_ota.sch` is drawn in xschem, and `python3 -m gelric write` (or `make schematic`) writes only the device sizes of `design/lpf_ota.sizes.toml` into it. `python3 -m gelric op --corner CORNER --param NAME=VALUE` prints the operating point of every OTA device, and `python3 -m gelric nets NETLIST NET ...` the wiring capacitance of nets of an extracted netlist. `python3 layout/sweep.py` builds the layout at other sizes and runs DRC and LVS on each.
 
 ## Tools
 
-The project needs Python 3.11 with numpy, scipy, pandas and pytest (`requirements.txt`), ngspice, xschem, Magic, KLayout and the IHP SG13G2 kit in `$PDK_ROOT`, and the sign-off command `signoff`. Only a run of `signoff run signoff/lpf.toml` whose last line is `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs Python 3.11 with numpy, scipy, pandas, klayout and pytest (`requirements.txt`), ngspice, xschem, Magic, KLayout and the IHP SG13G2 kit in `$PDK_ROOT`, and the sign-off command `signoff`. Only a run of `signoff run signoff/lpf.toml` whose last line is `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
