@@ -22,14 +22,17 @@ class SchematicError(ValueError):
     pass
 
 
+def _skip_space(text, position):
+    while position < len(text) and text[position].isspace():
+        position += 1
+    return position
+
+
 def _records(text, template):
     """Start, end and tag of each record. A record ends at the first newline outside braces."""
     records = []
-    position = 0
+    position = _skip_space(text, 0)
     while position < len(text):
-        if text[position].isspace():
-            position += 1
-            continue
         start = position
         inside = False
         while position < len(text) and (inside or text[position] != "\n"):
@@ -44,6 +47,7 @@ def _records(text, template):
         if inside:
             raise SchematicError(f"{template}: line {_line(text, start)}: a brace opened here is never closed")
         records.append((start, position, text[start]))
+        position = _skip_space(text, position)
     if not records or records[0][2] != "v":
         raise SchematicError(f"{template}: not an xschem file, it does not begin with a version record")
     return records
@@ -60,16 +64,14 @@ def _count(number, key):
 def _attributes(text, offset):
     """Each key of an attribute string with the spans of its values in the file."""
     spans = {}
-    position = 0
+    position = _skip_space(text, 0)
     while position < len(text):
-        if text[position].isspace():
-            position += 1
-            continue
         start = position
         while position < len(text) and not text[position].isspace() and text[position] != "=":
             position += 1
         key = text[start:position]
         if position == len(text) or text[position] != "=":
+            position = _skip_space(text, position)
             continue
         position += 1
         value = position
@@ -82,6 +84,7 @@ def _attributes(text, offset):
             while position < len(text) and not text[position].isspace():
                 position += 1
         spans.setdefault(key, []).append((offset + value, offset + min(position, len(text))))
+        position = _skip_space(text, position)
     return spans
 
 
