@@ -132,7 +132,7 @@ foreach unit [lreverse $half] {
 }
 lappend source_columns vdd
 lappend source_gates {vdd t}
-# each of pa and pb has a tailc rail on one side and the other on the other; vdd rails shield the stack
+# pa and pb each lie between a tailc rail and the other one, and vdd rails shield the stack
 merged sources p {M7a M7b M0} $source_columns $source_gates \
     [fitting [fw M7a] {{vdd tailc pa pb tailc vdd} {tailc pa pb tailc} {pa tailc pb}}]
 foreach {name drain} {MP2 np2 MP4 np4 MP5 np5} {
@@ -172,7 +172,7 @@ foreach name {M3a M3b} {
 if {[fingers M3a] != [fingers M3b]} {error "M3a and M3b must have the same ng"}
 set sink_columns {vss vss}
 set sink_gates {{vss b}}
-foreach unit [abba [expr {[fingers M3a]}]] {
+foreach unit [abba [fingers M3a]] {
     lappend sink_columns f$unit vss
     lappend sink_gates {cmfb t} {cmfb t}
 }
