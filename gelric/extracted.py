@@ -1,11 +1,9 @@
 """Wiring capacitance of the nets of a netlist that Magic extracted."""
 
 import math
-import re
 from collections import defaultdict
 
-SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
+from . import spice
 
 
 class ExtractedError(ValueError):
@@ -13,10 +11,10 @@ class ExtractedError(ValueError):
 
 
 def farads(text):
-    match = _NUMBER.match(text.strip().lower())
-    if not match:
-        raise ExtractedError(f"capacitance {text!r} is not a number")
-    value = float(match[1]) * SUFFIX.get(match[2], 1.0)
+    try:
+        value = spice.number(text)
+    except ValueError as error:
+        raise ExtractedError(f"capacitance {error}") from error
     if not math.isfinite(value) or value < 0:
         raise ExtractedError(f"capacitance {text!r} is not a finite positive number")
     return value

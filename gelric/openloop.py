@@ -52,7 +52,9 @@ def slope_at_zero(vid, vod, window=0.2):
 def gain_db(cells_text, corner, folder, span=1e-3, step=1e-6):
     deck = DECK.format(span=span, step=step)
     spice.bench_text(deck, cells_text, corner, folder)
-    data = np.loadtxt(f"{folder}/transfer.txt")
+    data = np.loadtxt(f"{folder}/transfer.txt", ndmin=2)
+    if data.shape[1] < 2:
+        raise MeasureError(f"{folder}/transfer.txt holds {data.shape[1]} column, not vid and vod")
     return 20 * math.log10(slope_at_zero(data[:, 0], data[:, 1]))
 
 

@@ -48,6 +48,18 @@ def prepare(folder):
     return folder
 
 
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(a|f|p|n|u|meg|m|k|g)?$")
+
+
+def number(text):
+    """A SPICE number with its scale suffix, such as 1.381p or 1e9; anything else is a ValueError."""
+    match = _NUMBER.match(text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match[1]) * SUFFIX.get(match[2] or "", 1.0)
+
+
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
                     r"Unable to open input file|Too (few|many) parameters for subcircuit", re.M)

@@ -50,20 +50,14 @@ def drawn(sizes, generator):
     return out
 
 
-def fault(sizes):
-    out = {name: dict(size) for name, size in sizes.items()}
-    for name in ("M5a", "M5b"):
-        out[name]["l"] = 0.45
-    for name in ("M9a", "M9b"):
-        out[name]["l"] = 0.40
-    return out
-
-
-def check(name, sizes, folder):
+def check(name, sizes, folder, patch=None):
     copy = folder / name
     shutil.rmtree(copy, ignore_errors=True)
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache"))
-    (copy / "design" / "lpf_ota.sizes.toml").write_text(text_of(sizes))
+    if patch:
+        subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / patch)], cwd=copy, check=True)
+    else:
+        (copy / "design" / "lpf_ota.sizes.toml").write_text(text_of(sizes))
     home = copy / "home"
     home.mkdir()
     environment = {"HOME": str(home), "PATH": subprocess.os.environ["PATH"],
@@ -98,7 +92,7 @@ def main():
 
     sizes = tomllib.loads(DESIGN.read_text())["device"]
     variants = {"design": sizes, "widths halved": scaled(sizes, 0.5), "widths doubled": scaled(sizes, 2.0),
-                "cascodes at minimum length": fault(sizes)}
+                "cascodes at minimum length": None}
     generator = random.Random(arguments.seed)
     for index in range(arguments.random):
         variants[f"random {index + 1}"] = drawn(sizes, generator)
@@ -106,7 +100,10 @@ def main():
     folder = (ROOT / arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(arguments.workers) as pool:
-        jobs = [pool.submit(check, re.sub(r"\W+", "_", name), variant, folder) for name, variant in variants.items()]
+        # the fault's own patch, rather than a copy of its lengths
+        jobs = [pool.submit(check, re.sub(r"\W+", "_", name), variant, folder,
+                            None if variant is not None else "tests/faults/cascode_min_length.patch")
+                for name, variant in variants.items()]
         results = [job.result() for job in jobs]
     for name, verdict, reason in results:
         print(f"{name:32s} {verdict:12s} {reason}")

@@ -85,3 +85,13 @@ def test_transfer_that_does_not_cross_the_window_is_refused(low, high):
                                                    (math.inf, math.inf, False)])
 def test_agreement_within_half_a_decibel(first, second, agreed):
     assert openloop.agree_db(first, second) is agreed
+
+
+@pytest.mark.parametrize("rows, words", [("0.0 1.0\n", "empty, short"),
+                                         ("0.0\n0.1\n", "column, not vid and vod")])
+def test_a_short_transfer_file_is_a_measure_error(tmp_path, monkeypatch, rows, words):
+    def written(deck, cells, corner, folder):
+        (tmp_path / "transfer.txt").write_text(rows)
+    monkeypatch.setattr(openloop.spice, "bench_text", written)
+    with pytest.raises(openloop.MeasureError, match=words):
+        openloop.gain_db("", None, tmp_path)

@@ -13,11 +13,20 @@ STANDIN = ROOT / "tests" / "cases" / "ota_standin.sp"
 HEADER = ".subckt lpf_ota vdd vss inp inn outp outn cmfb vbcm ibias pd"
 LEVELS = (-1.6, -0.8, 0.0, 0.8, 1.6)
 
+
+
+def bench_values():
+    """The values of the bench's p2 network, from its own .param line."""
+    line = next(line for line in BENCH.read_text().splitlines() if line.startswith(".param c1="))
+    return {name: spice.number(value) for name, value in (pair.split("=") for pair in line.split()[1:])}
+
+
 # p2 network of the bench, one side
-FEEDBACK = 13.8e-12 + 0.345e-12
-INPUT = 1.381e-12
-LOAD = 0.5e-12
-DC_PATH = 1e9
+NETWORK = bench_values()
+FEEDBACK = NETWORK["c1"] + NETWORK["c3"]
+INPUT = NETWORK["c2"]
+LOAD = NETWORK["cload"]
+DC_PATH = NETWORK["rdc"]
 
 
 def standin_values():

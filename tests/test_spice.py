@@ -109,3 +109,15 @@ def test_unparsed_value_stays_nan_in_either_order(lines):
 
 def test_last_good_value_wins():
     assert spice.values("gain_db = 79.0\nGAIN_DB = 80.0\n") == {"gain_db": 80.0}
+
+
+@pytest.mark.parametrize("text, value", [("1.381p", 1.381e-12), ("1e9", 1e9), ("2.5MEG", 2.5e6), ("3k", 3e3),
+                                         ("0.5m", 0.5e-3), ("-4u", -4e-6), (".5f", 0.5e-15)])
+def test_spice_numbers(text, value):
+    assert spice.number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1.5x", "abc", "nan", "inf", "", "1p5"])
+def test_garbled_spice_numbers_fail(text):
+    with pytest.raises(ValueError, match="is not a number"):
+        spice.number(text)
