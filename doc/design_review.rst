@@ -167,8 +167,8 @@ After ``lpf_ota`` landed, its figures were measured again with decks of the revi
      - DRC and LVS in every sign-off run, and ``layout/sweep.py`` at 84 other sets of sizes. The layout check of rings, arrays and dummies is not built yet (``gelric:layout-check``).
    * - L3
      - The n-well of the input pair (450 um2 on ``tail``) has no junction capacitance in the extracted netlist.
-     - ``ota_ac`` was run with 76 fF from tail to vss added, the kit's n-well diode at 0 V. No figure moved at the fifth decimal, since the tail is a common-mode node, so no open item was added.
-     - The run recorded in ``doc/lpf_ota.rst``. The filter's ``cmrr`` and ``settle`` benches are to repeat it when they exist.
+     - ``ota_ac`` was run with 76 fF from tail to vss added, the kit's n-well diode at 0 V. No figure moved at the fifth decimal, since the tail is a common-mode node, so no 'tool:' row was added.
+     - The run recorded in ``doc/lpf_ota.rst``. The filter's ``cmrr`` and ``settle`` benches are to repeat it, listed in ``signoff/pending`` under ``gelric:cell:lpf_cmfb`` and ``gelric:cell:lpf``.
    * - X1
      - ``xschem/lpf_ota.sch`` was a grid of devices joined by labels only.
      - The schematic is drawn with wires as a folded cascode, and ``gelric write`` changes only w, l and ng.

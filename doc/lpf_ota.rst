@@ -216,7 +216,7 @@ The metal2 exits cross the bias, pd and pdb lanes that lie on the left side only
 N-well of the input pair
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The input pair's n-well is tied to the tail. It is 450.2 um2 with 94.4 um of edge, and the extracted netlist holds no capacitance between tail and vss, because Magic's extraction does not model well junctions. The kit's n-well diode (``ddnwpsub`` in ``diodes.lib``, 70.1 aF/um2 and 471 aF/um at 0 V) gives 76 fF at 0 V and about 45 fF at the tail's 2 V. A copy of the extracted netlist with 76 fF from a piece of tail to vss gave the same ``ota_ac`` figures at all five corners to five decimal places (``python3 -m gelric run ota_ac --netlist COPY`` against the plain netlist, commit 95bc328). The tail is a common-mode node, which a differential loop-gain bench cannot see, so no row of ``lpf_ota`` moves and no open item is listed for it. The filter's ``cmrr`` and ``settle`` benches can see it, and are to be run once with the same estimate when they exist.
+The input pair's n-well is tied to the tail. It is 450.2 um2 with 94.4 um of edge, and the extracted netlist holds no capacitance between tail and vss, because Magic's extraction does not model well junctions. The kit's n-well diode (``ddnwpsub`` in ``diodes.lib``, 70.1 aF/um2 and 471 aF/um at 0 V) gives 76 fF at 0 V and about 45 fF at the tail's 2 V. A copy of the extracted netlist with 76 fF from a piece of tail to vss gave the same ``ota_ac`` figures at all five corners to five decimal places (``python3 -m gelric run ota_ac --netlist COPY`` against the plain netlist, commit 95bc328). The tail is a common-mode node, which a differential loop-gain bench cannot see, so no row of ``lpf_ota`` moves and no 'tool:' row is added. The filter's ``cmrr`` and ``settle`` benches can see it, and are to be run once with the same estimate when they exist, which ``signoff/pending`` lists under ``gelric:cell:lpf_cmfb`` and ``gelric:cell:lpf``.
 
 Results
 -------
