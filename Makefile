@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_DIR ?= xschem
 BUILD_DIR ?= build
 
-.PHONY: schematic netlist rebuilt layout views design test signoff
+.PHONY: schematic netlist tables sizes rebuilt layout views design test signoff
 
 # only the device sizes of the drawn sheet are rewritten, in place
 schematic:
@@ -23,8 +23,19 @@ $(BUILD_DIR)/lpf_ota.spice: $(XSCHEM_DIR)/lpf_ota.sch $(XSCHEM_DIR)/lpf_ota.sym
 	! grep -E 'IS MISSING|^\.(include|lib|end)( |$$)' $@.tmp
 	mv $@.tmp $@
 
-rebuilt:
-	$(PYTHON) -m gelric write --template $(XSCHEM_DIR)/lpf_ota.sch --folder $(BUILD_DIR)/xschem
+tables: $(BUILD_DIR)/tables/sg13_hv_nmos.tt.npz
+
+$(BUILD_DIR)/tables/sg13_hv_nmos.tt.npz: gelric/tables.py gelric/spice.py signoff/lpf.limits.toml
+	$(PYTHON) -m gelric tables --folder $(BUILD_DIR)/tables
+
+# the committed sizes and sheet are what gelric writes from design/lpf.toml and the tables
+sizes: tables
+	$(PYTHON) -m gelric size
+
+rebuilt: tables
+	$(PYTHON) -m gelric size --out $(BUILD_DIR)/design/lpf_ota.sizes.toml
+	$(PYTHON) -m gelric write --sizes $(BUILD_DIR)/design/lpf_ota.sizes.toml --template $(XSCHEM_DIR)/lpf_ota.sch \
+	  --folder $(BUILD_DIR)/xschem
 
 layout:
 	$(MAKE) -f layout/Makefile
@@ -34,7 +45,7 @@ views: netlist layout rebuilt
 design: netlist
 	$(PYTHON) -m gelric run ota_ac
 
-test: netlist
+test: netlist tables
 	$(PYTHON) -m pytest -q tests
 
 signoff: views

@@ -1,8 +1,11 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
-from . import corners, extracted, oppoint, run, schematic, sizes, spice
+import pandas as pd
+
+from . import check, corners, extracted, lookup, oppoint, run, schematic, sizes, sizing, spice, tables
 
 
 def write(arguments):
@@ -16,6 +19,35 @@ def run_bench(arguments):
     print(table[columns].to_string(float_format=lambda value: f"{value:.4g}"))
     table.to_csv(Path(arguments.out) / f"{arguments.bench}.csv")
     run.check_figures(table, arguments.bench)
+
+
+def build_tables(arguments):
+    written, seconds = tables.build(arguments.folder, arguments.corner, workers=arguments.workers)
+    print(f"{len(written)} tables in {arguments.folder} in {seconds:.1f} s on {arguments.workers or os.cpu_count()} workers")
+
+
+def size(arguments):
+    targets = sizing.load_targets(arguments.targets, arguments.point)
+    result = sizing.size(targets, arguments.tables)
+    path = Path(arguments.out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(sizing.text(result, targets, arguments.targets))
+    lengths = result["cascode_lengths"]
+    print(f"{path}: point {targets.point}, cascodes at {lengths[0]:g} um (nmos) and {lengths[1]:g} um (pmos)")
+    table = pd.DataFrame(result["predictions"]).T
+    table["shortest_gain_db"] = pd.Series({row: figures["gain_db"] for row, figures in result["shortest"].items()})
+    print(table.to_string(float_format=lambda value: f"{value:.2f}"))
+
+
+def check_point(arguments):
+    failed = []
+    for name in arguments.point:
+        rows, _, _ = check.point(name, Path(arguments.out) / "check" / name, arguments.corner, arguments.targets)
+        print(f"point {name} at {arguments.corner}")
+        print(check.table(rows))
+        failed += [f"{name} {miss}" for miss in check.misses(rows)]
+    if failed:
+        sys.exit("gelric: predictions off by more than 5 %: " + "; ".join(failed))
 
 
 def parameter(text):
@@ -42,6 +74,26 @@ def nets(arguments):
 def main():
     parser = argparse.ArgumentParser(prog="python -m gelric")
     commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("tables", help="sweep the kit's devices and cap_cmim into gm/ID and capacitor tables")
+    command.add_argument("--folder", default=str(tables.FOLDER))
+    command.add_argument("--corner", action="append", help="one corner; repeat for more (default: the five corners)")
+    command.add_argument("--workers", type=int, help="ngspice runs at once (default: every core)")
+    command.set_defaults(run=build_tables)
+
+    command = commands.add_parser("size", help="size lpf_ota from the targets and the tables, with predictions at every corner")
+    command.add_argument("--targets", default=str(sizing.TARGETS))
+    command.add_argument("--point", default="baseline", help="a sizing point of the targets file")
+    command.add_argument("--tables", default=str(tables.FOLDER))
+    command.add_argument("--out", default=str(sizing.SIZES))
+    command.set_defaults(run=size)
+
+    command = commands.add_parser("check", help="size sizing points and compare their predictions with ngspice")
+    command.add_argument("point", nargs="+")
+    command.add_argument("--targets", default=str(sizing.TARGETS))
+    command.add_argument("--corner", default="tt", choices=list(corners.load()))
+    command.add_argument("--out", default="build")
+    command.set_defaults(run=check_point)
 
     command = commands.add_parser("write", help="write the device sizes into the drawn xschem schematic of lpf_ota")
     command.add_argument("--sizes", default="design/lpf_ota.sizes.toml")
@@ -73,7 +125,9 @@ def main():
     arguments = parser.parse_args()
     try:
         arguments.run(arguments)
-    except (sizes.SizesError, spice.SimulationError, extracted.ExtractedError, ValueError, OSError) as error:
+    except (sizes.SizesError, spice.SimulationError, extracted.ExtractedError, tables.TableError,
+            sizing.SizingError, lookup.LookupError, check.CheckError, ValueError,
+            OSError) as error:
         sys.exit(f"gelric: {error}")
 
 

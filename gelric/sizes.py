@@ -7,6 +7,11 @@ from pathlib import Path
 from .topology import OTA_DEVICES
 
 
+SIZE_KEYS = ("w", "l", "ng")
+# what the sizing tool notes beside a size, read by nothing else
+NOTE_KEYS = ("gm_id", "id_ua")
+
+
 class SizesError(ValueError):
     pass
 
@@ -29,9 +34,9 @@ def load(path):
     for name, size in devices.items():
         if not isinstance(size, dict):
             raise SizesError(f"{path}: {name} must be a table of w, l and ng")
-        if extra := [key for key in size if key not in ("w", "l", "ng")]:
+        if extra := [key for key in size if key not in SIZE_KEYS + NOTE_KEYS]:
             raise SizesError(f"{path}: {name} has unknown key {', '.join(extra)}")
-        for key in ("w", "l", "ng"):
+        for key in SIZE_KEYS + tuple(key for key in NOTE_KEYS if key in size):
             value = size.get(key)
             # toml reads true as a bool, which python counts as the int 1
             if isinstance(value, bool):

@@ -131,9 +131,11 @@ def test_changed_sizes_change_only_sizes(tmp_path):
 
 
 def test_minimal_template_is_accepted(tmp_path):
-    path = schematic.write(sizes.load(ROOT / DESIGN), tmp_path, template=CASES / "schematic_minimal.sch")
-    assert "name=M1a w=96u l=1u ng=10 m=1 model=sg13_hv_pmos" in path.read_text()
-    assert "name=MN5 w=1.6u l=2u ng=1 m=1 model=sg13_hv_nmos" in path.read_text()
+    table = sizes.load(ROOT / DESIGN)
+    path = schematic.write(table, tmp_path, template=CASES / "schematic_minimal.sch")
+    for name, model in (("M1a", "sg13_hv_pmos"), ("MN5", "sg13_hv_nmos")):
+        size = table["device"][name]
+        assert f"name={name} w={size['w']:g}u l={size['l']:g}u ng={size['ng']} m=1 model={model}" in path.read_text()
 
 
 REFUSALS = [

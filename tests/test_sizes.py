@@ -33,7 +33,7 @@ def changed(row, folder):
     else:
         device[row["key"]] = row["value"]
 
-    lines = [f"{key} = {literal(value)}" for key, value in table.items() if key != "device"]
+    lines = [f"{key} = {literal(value)}" for key, value in table.items() if key != "device" and not isinstance(value, dict)]
     for name, entry in devices.items():
         if isinstance(entry, dict):
             lines += [f"[device.{name}]"] + [f"{key} = {literal(value)}" for key, value in entry.items()]
@@ -63,9 +63,14 @@ def test_entry_is_refused(tmp_path, row):
 @pytest.mark.parametrize("row", ENTRIES["accepted"], ids=label)
 def test_entry_just_inside_passes(tmp_path, row):
     table = sizes.load(changed(row, tmp_path))
-    assert table["device"][row["device"]][row["key"]] == row["value"]
+    if "value" in row:
+        assert table["device"][row["device"]][row["key"]] == row["value"]
+    else:
+        assert row["key"] not in table["device"][row["device"]]
     assert f"X{row['device']} " in sizes.spice_subckt(table)
 
 
 def test_unchanged_copy_loads(tmp_path):
-    assert sizes.load(changed({"device": "M1a", "key": "w", "value": 96.0}, tmp_path)) == sizes.load(DESIGN)
+    design = sizes.load(DESIGN)
+    copy = sizes.load(changed({"device": "M1a", "key": "w", "value": design["device"]["M1a"]["w"]}, tmp_path))
+    assert copy["device"] == design["device"] and copy["cell"] == design["cell"]

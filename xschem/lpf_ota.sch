@@ -196,23 +196,23 @@ C {opin.sym} 1300 700 0 0 {name=p8 lab=vbcm}
 C {ipin.sym} -240 720 0 0 {name=p9 lab=ibias}
 C {ipin.sym} -240 1280 0 0 {name=p10 lab=pd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -100 0 1 {name=M1a
-w=96u
+w=104.16u
 l=1u
-ng=10
+ng=12
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -100 0 0 {name=M1b
-w=96u
+w=104.16u
 l=1u
-ng=10
+ng=12
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -400 0 0 {name=M0
-w=72u
+w=78.08u
 l=2u
 ng=8
 m=1
@@ -220,15 +220,15 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -260 0 0 {name=M0c
-w=60u
+w=63.35u
 l=1u
-ng=6
+ng=7
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M3a
-w=22u
+w=23.48u
 l=2u
 ng=4
 m=1
@@ -236,7 +236,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 100 0 1 {name=M3b
-w=22u
+w=23.48u
 l=2u
 ng=4
 m=1
@@ -244,23 +244,23 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M5a
-w=15u
-l=1u
+w=10.82u
+l=0.8u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -100 0 1 {name=M5b
-w=15u
-l=1u
+w=10.82u
+l=0.8u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M7a
-w=36u
+w=39.04u
 l=2u
 ng=4
 m=1
@@ -268,7 +268,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -400 0 1 {name=M7b
-w=36u
+w=39.04u
 l=2u
 ng=4
 m=1
@@ -276,23 +276,23 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=M9a
-w=50u
-l=1u
+w=40.5u
+l=0.8u
 ng=5
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -260 0 1 {name=M9b
-w=50u
-l=1u
+w=40.5u
+l=0.8u
 ng=5
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MB1
-w=1.6u
+w=1.65u
 l=2u
 ng=1
 m=1
@@ -300,7 +300,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 800 0 0 {name=MB2
-w=1.6u
+w=1.65u
 l=2u
 ng=1
 m=1
@@ -308,7 +308,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 800 0 0 {name=MB3
-w=1.6u
+w=1.65u
 l=2u
 ng=1
 m=1
@@ -316,7 +316,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 460 0 0 {name=MP2
-w=5u
+w=5.56u
 l=2u
 ng=1
 m=1
@@ -324,23 +324,23 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 600 0 0 {name=MP2c
-w=7u
-l=1u
+w=5.77u
+l=0.8u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 460 0 0 {name=MP3
-w=1.5u
-l=4u
+w=1.92u
+l=5u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 460 0 0 {name=MP4
-w=5u
+w=5.56u
 l=2u
 ng=1
 m=1
@@ -348,23 +348,23 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 600 0 0 {name=MP4c
-w=7u
-l=1u
+w=5.77u
+l=0.8u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=MN4
-w=0.6u
-l=6u
+w=0.88u
+l=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 460 0 0 {name=MP5
-w=5u
+w=5.56u
 l=2u
 ng=1
 m=1
@@ -372,8 +372,8 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 600 0 0 {name=MP5c
-w=7u
-l=1u
+w=5.77u
+l=0.8u
 ng=1
 m=1
 model=sg13_hv_pmos

@@ -16,6 +16,9 @@ refused = [
   { device = "MP2", key = "m", value = 2, message = "MP2 has unknown key m" },
   { device = "MP3", value = 4.0, message = "MP3 must be a table of w, l and ng" },
   { device = "MX1", key = "w", value = 4.0, message = "unknown device MX1" },
+  { device = "M1a", key = "gm_id", value = nan, message = "M1a.gm_id is nan, not a finite number" },
+  { device = "M0c", key = "id_ua", value = 0, message = "M0c.id_ua must be a positive number" },
+  { device = "M9a", key = "vth", value = 0.7, message = "M9a has unknown key vth" },
 ]
 
 accepted = [
@@ -24,4 +27,6 @@ accepted = [
   { device = "M0", key = "w", value = 1e-9 },
   { device = "M0", key = "l", value = 1e-9 },
   { device = "M3a", key = "w", value = 22 },
+  { device = "M5a", key = "gm_id", value = 1e-9 },
+  { device = "MB1", key = "id_ua" },
 ]
