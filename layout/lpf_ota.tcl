@@ -88,6 +88,25 @@ proc abba {units} {
     return $order
 }
 
+# units of the input pair: the mirror image of the row must exchange a and b, so that inp and inn
+# route as mirror images. ABBA does that when the units are 2 mod 4, with centroids 1/units of a unit
+# apart. With 0 mod 4 it is symmetric instead, so a and b are picked from each mirrored pair of places
+# to put both centroids on the axis.
+proc pair_order {units} {
+    if {$units % 4 || $units < 8} {return [abba $units]}
+    set order [lrepeat $units ""]
+    set wanted [expr {$units * ($units - 1) / 4 - ($units / 2) * ($units / 2 - 1) / 2}]
+    for {set i 0} {$i < $units / 2} {incr i} {
+        set step [expr {$units - 1 - 2 * $i}]
+        set far [expr {$step <= $wanted}]
+        if {$far} {set wanted [expr {$wanted - $step}]}
+        lset order [expr {$far ? $units - 1 - $i : $i}] a
+        lset order [expr {$far ? $i : $units - 1 - $i}] b
+    }
+    if {$wanted != 0} {error "no mirrored order of $units pair units with one centroid"}
+    return $order
+}
+
 # a merged row of whole fingers; every device in it must share finger width and length
 proc merged {name type devices columns_list gates_list device_rails} {
     global kind columns gates rails sizes
@@ -187,8 +206,7 @@ foreach {name drain} {MB1 ibias MB2 vbp} {
 device MB3 n [mirror [lay::alternate vss vbpc [fingers MB3]]] ibias t
 device MN5 n [lay::alternate vss vbcm [fingers MN5]] vbcm t
 
-# input pair: units of two fingers sharing a drain in ABBA order, a dummy at each end;
-# with an odd number of units per side the two centroids stay 1/units of a unit apart
+# input pair: units of two fingers sharing a drain, a dummy at each end
 foreach name {M1a M1b} {
     if {[fingers $name] % 2} {error "$name: the interdigitated pair needs an even ng"}
 }
@@ -198,7 +216,7 @@ if {[fingers M1a] != [fingers M1b] || [fw M1a] != [fw M1b] \
 }
 set pair_columns {tail tail}
 set pair_gates {{tail t}}
-foreach unit [abba [fingers M1a]] {
+foreach unit [pair_order [fingers M1a]] {
     if {$unit eq "a"} {
         lappend pair_columns fa tail
         lappend pair_gates {inp t} {inp t}
