@@ -24,10 +24,13 @@ class LookupError(ValueError):
 class MosTable:
     """One device at one corner; voltages are magnitudes (VSG and VSD for the pmos), lengths in um."""
 
-    def __init__(self, path):
+    def __init__(self, path, device=None, corner=None):
         arrays, meta = tables.read(path, "mos")
         self.path = Path(path)
         self.device, self.corner, self.temp = meta["device"], meta["corner"], meta["temp"]
+        for what, wanted, found in (("device", device, self.device), ("corner", corner, self.corner)):
+            if wanted is not None and found != wanted:
+                raise tables.TableError(f"{path}: a table of {what} {found}, not {wanted}")
         try:
             self.lengths, self.vsb, self.vds, self.vgs = (np.asarray(arrays[axis], float) for axis in ("l", "vsb", "vds", "vgs"))
             shape = (self.lengths.size, self.vsb.size, self.vds.size, self.vgs.size)
@@ -58,7 +61,6 @@ class MosTable:
 
     def _grid(self, name, length_index, vsb_index, vds, vgs):
         """A field on one L and VSB of the grid, a cubic spline in VDS and VGS."""
-        vgs = np.clip(vgs, self.vgs[0], self.vgs[-1])
         vds = min(max(vds, self.vds[0]), self.vds[-1])
         return self._spline(name, length_index, vsb_index)(np.full_like(vgs, vds), vgs, grid=False)
 
@@ -67,23 +69,33 @@ class MosTable:
 
         The body effect bends the threshold too much for three VSB points, so each L's threshold is fitted
         as vth0 + gamma (sqrt(phi + VSB) - sqrt(phi)), and every grid slice is read at the same overdrive.
+        Where that overdrive lies beyond a slice's VGS range, near either end of it, the slices are read at
+        the point's own VGS instead, which is plain interpolation and never reads past the grid.
         """
         l, vds, vsb = float(l), float(vds), float(vsb)
         self._check(l, vgs, vds, vsb)
         if np.ndim(vgs) == 0:
             return self._point(name, l, float(vgs), vds, vsb)
-        scalar = False
         vgs = np.atleast_1d(np.asarray(vgs, float))
         lengths = length_weights(self.lengths, l)
-        thresholds = {index: [self._grid("vth", index, k, vds, vgs) for k in range(self.vsb.size)]
-                      for index, _ in lengths}
-        at_vsb = {index: body_effect(self.vsb, values, vsb) for index, values in thresholds.items()}
+        slices = vsb_weights(self.vsb, vsb)
+        thresholds = {index: {k: self._grid("vth", index, k, vds, vgs) for k, _ in slices} for index, _ in lengths}
+        if len(slices) == 1:
+            at_vsb = {index: values[slices[0][0]] for index, values in thresholds.items()}
+        else:
+            at_vsb = {index: body_effect(self.vsb, [values[k] for k in range(self.vsb.size)], vsb)
+                      for index, values in thresholds.items()}
         target = sum(weight * at_vsb[index] for index, weight in lengths)
+        shifts = {(index, k): thresholds[index][k] - target for index, _ in lengths for k, _ in slices}
+        inside = np.ones(vgs.shape, bool)
+        for shift in shifts.values():
+            inside &= (vgs + shift >= self.vgs[0]) & (vgs + shift <= self.vgs[-1])
         value = 0
-        for index, weight in lengths:
-            pieces = [self._grid(name, index, k, vds, vgs - target + thresholds[index][k]) for k in range(self.vsb.size)]
-            value = value + weight * lagrange(self.vsb, pieces, vsb)
-        return float(value[0]) if scalar else value
+        for index, length_weight in lengths:
+            for k, vsb_weight in slices:
+                at = np.where(inside, vgs + shifts[(index, k)], vgs)
+                value = value + length_weight * vsb_weight * self._grid(name, index, k, vds, at)
+        return value
 
     def _spline(self, name, length_index, vsb_index):
         key = (name, length_index, vsb_index)
@@ -96,15 +108,21 @@ class MosTable:
         """The same as _field for one point, in plain floats, which the operating-point solver calls often."""
         vds = min(max(vds, self.vds[0]), self.vds[-1])
         lengths = length_weights(self.lengths, l)
-        thresholds = {index: [float(self._spline("vth", index, k).ev(vds, vgs)) for k in range(self.vsb.size)]
+        slices = vsb_weights(self.vsb, vsb)
+        thresholds = {index: {k: float(self._spline("vth", index, k).ev(vds, vgs)) for k, _ in slices}
                       for index, _ in lengths}
-        target = sum(weight * body_effect_point(self.vsb, thresholds[index], vsb) for index, weight in lengths)
+        if len(slices) == 1:
+            target = sum(weight * thresholds[index][slices[0][0]] for index, weight in lengths)
+        else:
+            target = sum(weight * body_effect_point(self.vsb, [thresholds[index][k] for k in range(self.vsb.size)], vsb)
+                         for index, weight in lengths)
+        shifts = {(index, k): thresholds[index][k] - target for index, _ in lengths for k, _ in slices}
+        inside = all(self.vgs[0] <= vgs + shift <= self.vgs[-1] for shift in shifts.values())
         value = 0.0
-        for index, weight in lengths:
-            pieces = [float(self._spline(name, index, k).ev(
-                vds, min(max(vgs - target + thresholds[index][k], self.vgs[0]), self.vgs[-1])))
-                for k in range(self.vsb.size)]
-            value += weight * lagrange(self.vsb, pieces, vsb)
+        for index, length_weight in lengths:
+            for k, vsb_weight in slices:
+                at = vgs + shifts[(index, k)] if inside else vgs
+                value += length_weight * vsb_weight * float(self._spline(name, index, k).ev(vds, at))
         return value
 
     def at(self, quantity, l, vgs, vds, vsb=0.0):
@@ -195,6 +213,15 @@ def lagrange(nodes, values, x):
     return total
 
 
+def vsb_weights(nodes, vsb):
+    """(index, weight) of the VSB slices that vsb is read from: one node, or the parabola through all."""
+    for index, node in enumerate(nodes):
+        if abs(node - vsb) < 1e-12:
+            return [(index, 1.0)]
+    return [(index, lagrange(nodes, [1.0 if other == index else 0.0 for other in range(len(nodes))], vsb))
+            for index in range(len(nodes))]
+
+
 def length_weights(lengths, l):
     """(index, weight) of the grid lengths that l is read from: one node, or a parabola in log L through three."""
     logs = np.log(lengths)
@@ -275,13 +302,18 @@ def body_effect_point(vsb_nodes, thresholds, vsb):
 class CapTable:
     """cap_cmim at one corner, capacitance in F against w and l in um."""
 
-    def __init__(self, path):
+    def __init__(self, path, corner=None):
         arrays, meta = tables.read(path, "cap")
         self.path, self.corner = Path(path), meta["corner"]
+        if corner is not None and self.corner != corner:
+            raise tables.TableError(f"{path}: a table of corner {self.corner}, not {corner}")
         try:
             self.widths, self.lengths, values = (np.asarray(arrays[name], float) for name in ("w", "l", "c"))
         except KeyError as error:
             raise tables.TableError(f"{path}: no {error.args[0]} array") from error
+        for axis in (self.widths, self.lengths):
+            if axis.ndim != 1 or axis.size < 2 or not np.all(np.diff(axis) > 0):
+                raise tables.TableError(f"{path}: an axis that is not rising")
         if values.shape != (self.widths.size, self.lengths.size) or not np.all(np.isfinite(values)):
             raise tables.TableError(f"{path}: c is not a finite array of w by l")
         self._c = interpolate.RegularGridInterpolator((self.widths, self.lengths), values, bounds_error=True)
@@ -300,13 +332,13 @@ def mos(device, corner, folder=tables.FOLDER):
     known = corners.load()
     if corner not in known:
         raise LookupError(f"no corner {corner!r}; there are {', '.join(known)}")
-    return MosTable(Path(folder) / tables.file_name(device, corner))
+    return MosTable(Path(folder) / tables.file_name(device, corner), device, corner)
 
 
 @functools.lru_cache(maxsize=256)
 def device(model, width, length, corner, folder=tables.FOLDER):
     """The table of one narrow device at its own size, swept on first use."""
-    return MosTable(tables.device_table(model, width, length, corner, folder))
+    return MosTable(tables.device_table(model, width, length, corner, folder), model, corner)
 
 
 @functools.lru_cache(maxsize=8)
@@ -314,4 +346,4 @@ def cap(corner, folder=tables.FOLDER):
     known = corners.load()
     if corner not in known:
         raise LookupError(f"no corner {corner!r}; there are {', '.join(known)}")
-    return CapTable(Path(folder) / tables.file_name("cap_cmim", corner))
+    return CapTable(Path(folder) / tables.file_name("cap_cmim", corner), corner)

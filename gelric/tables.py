@@ -8,6 +8,7 @@ import shutil
 import tempfile
 import time
 import zipfile
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -242,12 +243,16 @@ def read(path, kind):
     try:
         with np.load(path, allow_pickle=False) as data:
             arrays = {name: data[name] for name in data.files}
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
         raise TableError(f"{path}: not a readable table ({error})") from error
     try:
         meta = json.loads(str(arrays.pop("meta")))
     except (KeyError, ValueError) as error:
         raise TableError(f"{path}: no readable header") from error
+    if not isinstance(meta, dict):
+        raise TableError(f"{path}: the header is not a table of names")
     if meta.get("format") != FORMAT or meta.get("kind") != kind or meta.get("kit") != spice.KIT:
         raise TableError(f"{path}: not a {kind} table of format {FORMAT} for {spice.KIT}")
+    if missing := [key for key in ("device", "corner", "temp") if key not in meta]:
+        raise TableError(f"{path}: the header has no {', '.join(missing)}")
     return arrays, meta
