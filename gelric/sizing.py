@@ -64,11 +64,17 @@ def _number(value, where):
     return float(value)
 
 
+def _table(value, where):
+    if not isinstance(value, dict):
+        raise SizingError(f"{where} must be a table, not {value!r}")
+    return value
+
+
 def load_targets(path=TARGETS, point="baseline"):
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: {error}") from error
     known = set(SECTIONS) | {"role", "fixed", "point"}
     if unknown := sorted(set(table) - known):
@@ -85,28 +91,32 @@ def load_targets(path=TARGETS, point="baseline"):
                 raise SizingError(f"{path}: [{section}] has no {key}")
             values[key] = _number(entries[key], f"{path}: {section}.{key}")
 
-    points = table.get("point", {})
+    # every point is read, so a bad one is found before it is asked for
+    points = _table(table.get("point", {}), f"{path}: point")
+    changes = {}
+    for name, entries in points.items():
+        for key, value in _table(entries, f"{path}: point.{name}").items():
+            if key not in values:
+                raise SizingError(f"{path}: point {name} changes {key}, which is no target")
+            changes.setdefault(name, {})[key] = _number(value, f"{path}: point.{name}.{key}")
     if point not in points:
         raise SizingError(f"{path}: no sizing point {point!r}; there are {', '.join(points) or 'none'}")
-    for key, value in points[point].items():
-        if key not in values:
-            raise SizingError(f"{path}: point {point} changes {key}, which is no target")
-        values[key] = _number(value, f"{path}: point.{point}.{key}")
+    values |= changes.get(point, {})
 
-    roles = table.get("role", {})
+    roles = _table(table.get("role", {}), f"{path}: role")
     if set(roles) != set(ROLES):
         raise SizingError(f"{path}: roles must be exactly {', '.join(ROLES)}")
     for role, keys in ROLES.items():
-        if set(roles[role]) != set(keys):
+        if set(_table(roles[role], f"{path}: role.{role}")) != set(keys):
             raise SizingError(f"{path}: role {role} must give {' and '.join(keys)}")
         for key in keys:
             _number(roles[role][key], f"{path}: role.{role}.{key}")
 
-    fixed = table.get("fixed", {})
+    fixed = _table(table.get("fixed", {}), f"{path}: fixed")
     if set(fixed) != set(FIXED):
         raise SizingError(f"{path}: fixed devices must be exactly {', '.join(FIXED)}")
     for name, size in fixed.items():
-        if set(size) != {"w", "l"}:
+        if set(_table(size, f"{path}: fixed.{name}")) != {"w", "l"}:
             raise SizingError(f"{path}: fixed.{name} must give w and l")
         for key in ("w", "l"):
             _number(size[key], f"{path}: fixed.{name}.{key}")
