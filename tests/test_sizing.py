@@ -385,3 +385,65 @@ def test_shortest_cascode_gain_meets_ngspice(checked, shortest_netlist, tmp_path
     print(f"shortest cascodes at {corner}: predicted {predicted:.2f} dB, simulated {simulated:.2f} dB")
     assert abs(predicted - simulated) <= SHORTEST_AGREEMENT_DB, (
         f"shortest-cascode gain off at {corner}: predicted {predicted:.2f} dB, simulated {simulated:.2f} dB")
+
+
+ROWS = {"tt", "ss_hot", "ff_cold", "sf_cold", "fs_hot", "ss_hot_low_supply", "fs_hot_low_supply"}
+
+
+def test_predictions_cover_every_corner_and_the_low_supply(checked):
+    result = checked("baseline")[1]
+    assert set(result["predictions"]) == ROWS and set(result["shortest"]) == ROWS
+    committed = tomllib.loads((ROOT / "design" / "lpf_ota.sizes.toml").read_text())
+    assert set(committed["prediction"]) == ROWS and set(committed["shortest_cascodes"]) == ROWS
+
+
+def test_cascodes_are_the_shortest_that_hold_the_target(checked):
+    result = checked("baseline")[1]
+    targets = sizing.load_targets(TARGETS)
+    wanted = targets.least_db + targets.guard_db
+    assert min(row["gain_db"] for row in result["predictions"].values()) >= wanted
+    candidates = sizing.cascode_candidates()
+    chosen = candidates.index(tuple(result["cascode_lengths"]))
+    assert chosen > 0, "the shortest candidate holds the target, so the search is not shown to step"
+    shorter = sizing.sized(targets, candidates[chosen - 1], TABLES)[0]
+    least = min(row["gain_db"] for row in sizing.predictions(shorter, targets, TABLES).values())
+    assert least < wanted, f"cascodes of {candidates[chosen - 1]} already give {least:.2f} dB"
+
+
+def fake_search(monkeypatch, gains, supply=70.0):
+    """size() over made-up candidates whose least gains over the swing are the given ones."""
+    candidates = [(0.45 + index, 0.4 + index) for index in range(len(gains))]
+    monkeypatch.setattr(sizing, "cascode_candidates", lambda: candidates)
+    monkeypatch.setattr(sizing, "sized", lambda targets, lengths, folder: ({"M5a": {"l": lengths[0]}}, {}, {}))
+    monkeypatch.setattr(sizing, "shortest_cascodes", lambda sizes: sizes)
+
+    def predictions(sizes, targets, folder):
+        gain = gains[[nmos for nmos, _ in candidates].index(sizes["M5a"]["l"])]
+        return {"tt": {"gain_db": gain + 1, "idd_ua": supply}, "ss_hot": {"gain_db": gain, "idd_ua": supply}}
+
+    monkeypatch.setattr(sizing, "predictions", predictions)
+    return candidates
+
+
+@pytest.mark.parametrize("gains, chosen", [([70.0, 73.9, 74.0, 77.0], 2), ([74.1, 70.0], 0), ([71.0, 73.99, 76.0], 2)])
+def test_search_takes_the_first_length_over_the_target_and_guard(monkeypatch, gains, chosen):
+    candidates = fake_search(monkeypatch, gains)
+    targets = sizing.load_targets(TARGETS)
+    assert (targets.least_db, targets.guard_db) == (72, 2)
+    assert sizing.size(targets)["cascode_lengths"] == candidates[chosen]
+
+
+def test_search_that_never_reaches_the_target_names_the_best(monkeypatch):
+    fake_search(monkeypatch, [70.0, 73.5, 72.0])
+    with pytest.raises(sizing.SizingError, match=r"no cascode length reaches 74 dB .* the best is 73.50 dB at 1.45"):
+        sizing.size(sizing.load_targets(TARGETS))
+
+
+@pytest.mark.parametrize("supply, refused", [(80.0, False), (80.01, True)])
+def test_search_refuses_a_supply_over_the_budget(monkeypatch, supply, refused):
+    fake_search(monkeypatch, [75.0], supply)
+    if refused:
+        with pytest.raises(sizing.SizingError, match="passes the budget of 80 uA at tt"):
+            sizing.size(sizing.load_targets(TARGETS))
+    else:
+        sizing.size(sizing.load_targets(TARGETS))
