@@ -42,7 +42,8 @@ layout:
 
 views: netlist layout rebuilt
 
-design: netlist
+design: tables netlist
+	$(PYTHON) -m gelric size --out $(BUILD_DIR)/design/lpf_ota.sizes.toml
 	$(PYTHON) -m gelric run ota_ac
 
 test: netlist tables

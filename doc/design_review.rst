@@ -181,3 +181,31 @@ After ``lpf_ota`` landed, its figures were measured again with decks of the revi
      - Figures named no run, and some disagreed: 1.85 V against 1.79 V for the tail cascode's limit, R1's fault figures called schematic figures, two 3.465 V crossings that ``gelric run`` could not reproduce, seven crossings claimed and six listed, and centroids given as 0.28 um apart.
      - Every figure in ``doc/lpf_ota.rst`` names its command and commit. The tail cascode's limit is 1.87 V by ``gelric op --param vcmi``, R1 names the extracted netlist, ``gelric.corners.CROSSINGS`` holds the 3.465 V points and ss at -40 C and 3.135 V, the crossings table lists seven points, and the centroids are 0.55 um apart.
      - This page and ``doc/lpf_ota.rst``.
+
+Review of the gelric sizing
+---------------------------
+
+After gelric sized ``lpf_ota`` (cascodes at 0.8 um instead of the plan's 1 um, the narrow bias diodes read from tables of their own width, the drain-to-bulk current in the tables, and a new order of the input pair's units), a reviewer who had no part in it worked cases at ss_hot and 3.135 V, the worst row, with ngspice on the schematic and extracted netlists of commit c078f55 and with the tool itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - G1
+     - The gain was predicted at -1.6 to +1.6 V whatever swing the targets gave. With a swing of 1.1 V the tool chose 1.5 um cascodes and predicted 74.80 dB at ss_hot and 3.135 V, while ngspice gave 58.33 dB at +/-2.2 V.
+     - The outputs of the prediction are -2, -1, 0, 1 and 2 times the swing. With a swing of 1.1 V ``gelric size`` now refuses, the best cascodes reaching 60.47 dB.
+     - ``test_predict_follows_the_swing_of_the_targets`` in ``tests/test_sizing.py``.
+   * - G2
+     - The order of the pair's units failed for 28 units a side, because its greedy pick missed an exact one, and for 4 units it gave ABBA, which inp and inn cannot route as mirror images.
+     - The generator picks the far places by an exact subset sum and takes the nearest centroid where none is exact. Four units a side give ABAB, mirrored with the centroids one place apart. The design's 12 units give the same order as before.
+     - ``test_pair_order_mirrors_inp_into_inn`` and ``test_pair_order_puts_the_centroids_together`` in ``tests/test_layout.py``, 2 to 32 units.
+   * - G3
+     - A targets file with a number where a table belongs (``point = 1``, ``role.input = 1.0``) ended ``gelric size`` with a traceback, and a file that is not text was refused without its path.
+     - Every section and entry is checked to be a table, a file that is not text is refused with its path, and every sizing point is read when the file is.
+     - ``test_garbled_structure_is_refused`` and ``test_garbled_or_missing_file_is_refused``.
+
+Checked and holding, in the reviewer's runs: the extracted least gain over the swing is 75.26, 73.91, 75.81, 75.99 and 74.12 dB at the five corners, 73.77 dB at ss_hot and 3.135 V, and at least 73.77 dB at the nine crossings, with at least 85.5 deg of phase margin. With the kit's mismatch models (40 fixed seeds) the worst sample at ss_hot and 3.135 V gives 73.10 dB, and 72.95 dB with the bench's common-mode loop gain set to 1, the DC gain of the real switched-capacitor loop. The prediction of the least gain was 0.31 dB optimistic there, so the 2 dB guard holds both. vbnc raised by 50 mV gives 73.28 dB and by 100 mV 72.06 dB, against a one-sigma threshold spread of 2.4 mV for MN4. MN4 and MP3 read from their own tables agree with ngspice at their bias within 0.01 %, where the 10 um table was 13 % off in MN4's current. Two runs of ``gelric size``, one from an empty cache of device tables, give identical files. Sensitivities outside the specification: an output common mode 50 mV low gives 72.34 dB, and ibias 20 % high gives 71.78 dB at ss_hot and 3.135 V, under the 72 dB target. The plan gives no tolerance for the reference current. Not checked: settling, noise, the extracted fault run and mismatch at other corners. The cache of device tables was not cleared when the tables were built again; a build now clears it (``test_cap_build_at_tt_meets_the_kit_terms``).

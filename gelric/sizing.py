@@ -17,7 +17,6 @@ from .topology import NMOS, OTA_DEVICES, PMOS
 TARGETS = Path("design/lpf.toml")
 SIZES = Path("design/lpf_ota.sizes.toml")
 BENCH = Path("benches/ota_ac.sp")
-LEVELS = (-1.6, -0.8, 0.0, 0.8, 1.6)
 MODEL = {device.name: device.model for device in OTA_DEVICES}
 SHORTEST = {NMOS: 0.45, PMOS: 0.40}
 NARROWEST = 0.3
@@ -124,6 +123,11 @@ def load_targets(path=TARGETS, point="baseline"):
     if values["vdd_low"] > values["vdd"] or values["swing"] >= values["vcm"] or values["feedback"] >= 1:
         raise SizingError(f"{path}: vdd_low above vdd, a swing past vss or a feedback factor of 1 or more")
     return Targets(values, roles, fixed, point)
+
+
+def levels(targets):
+    """The differential outputs that the gain is predicted at, as the ota_ac bench steps them for a swing of 0.8 V."""
+    return tuple(round(factor * targets.swing, 9) for factor in (-2, -1, 0, 1, 2))
 
 
 def bench_network(path=BENCH):
@@ -323,7 +327,7 @@ def predict(sizes, corner, vdd, targets, folder=tables.FOLDER, network=None):
     figures = {}
     gains = []
     bias = bias_point(circuit, targets.ibias_ua * 1e-6)
-    for level in LEVELS:
+    for level in levels(targets):
         nodes, halves = operating_point(circuit, targets.vcmi, targets.vcm, targets.ibias_ua * 1e-6, level, bias)
         gains.append(20 * math.log10(differential_gain(halves)))
         if level == 0:
@@ -521,7 +525,7 @@ def size(targets, folder=tables.FOLDER):
     wanted = targets.least_db + targets.guard_db
     best = None
     for lengths in cascode_candidates():
-        sizes, notes, levels = sized(targets, lengths, folder)
+        sizes, notes, headroom = sized(targets, lengths, folder)
         table = predictions(sizes, targets, folder)
         least = min(row["gain_db"] for row in table.values())
         if best is None or least > best[0]:
@@ -536,7 +540,7 @@ def size(targets, folder=tables.FOLDER):
         raise SizingError("the vdd current passes the budget of "
                           f"{targets.budget_ua:g} uA at {', '.join(f'{name} ({value:.1f} uA)' for name, value in over.items())}")
     shortest = predictions(shortest_cascodes(sizes), targets, folder)
-    return {"sizes": sizes, "notes": notes, "levels": levels, "cascode_lengths": lengths,
+    return {"sizes": sizes, "notes": notes, "headroom": headroom, "cascode_lengths": lengths,
             "predictions": table, "shortest": shortest}
 
 

@@ -197,6 +197,8 @@ def build(folder=FOLDER, chosen=None, devices=(NMOS, PMOS), workers=None, kit=No
         folder.mkdir(parents=True, exist_ok=True)
         for name in written:
             os.replace(staging / name, folder / name)
+        # the tables of single devices came from the sweep as it was, so they are swept again on use
+        shutil.rmtree(folder / "devices", ignore_errors=True)
     finally:
         shutil.rmtree(staging, ignore_errors=True)
     return written, time.monotonic() - started

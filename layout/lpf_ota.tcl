@@ -89,21 +89,31 @@ proc abba {units} {
 }
 
 # units of the input pair: the mirror image of the row must exchange a and b, so that inp and inn
-# route as mirror images. ABBA does that when the units are 2 mod 4, with centroids 1/units of a unit
-# apart. With 0 mod 4 it is symmetric instead, so a and b are picked from each mirrored pair of places
-# to put both centroids on the axis.
+# route as mirror images. One unit of each mirrored pair of places is a, and the far one is taken for
+# the set of pairs whose steps (units - 1 - 2 i) bring the a centroid nearest the axis; with units a
+# multiple of 4 from 8 up both centroids sit on it, otherwise they stay one place apart.
 proc pair_order {units} {
-    if {$units % 4 || $units < 8} {return [abba $units]}
-    set order [lrepeat $units ""]
-    set wanted [expr {$units * ($units - 1) / 4 - ($units / 2) * ($units / 2 - 1) / 2}]
-    for {set i 0} {$i < $units / 2} {incr i} {
+    set half [expr {$units / 2}]
+    set wanted [expr {$units * ($units - 1) / 4.0 - $half * ($half - 1) / 2.0}]
+    set reach [dict create 0 {}]
+    for {set i 0} {$i < $half} {incr i} {
         set step [expr {$units - 1 - 2 * $i}]
-        set far [expr {$step <= $wanted}]
-        if {$far} {set wanted [expr {$wanted - $step}]}
-        lset order [expr {$far ? $units - 1 - $i : $i}] a
-        lset order [expr {$far ? $i : $units - 1 - $i}] b
+        foreach sum [dict keys $reach] {
+            set next [expr {$sum + $step}]
+            if {![dict exists $reach $next]} {dict set reach $next [concat [dict get $reach $sum] $i]}
+        }
     }
-    if {$wanted != 0} {error "no mirrored order of $units pair units with one centroid"}
+    set best ""
+    foreach sum [lsort -integer [dict keys $reach]] {
+        if {$best eq "" || abs($sum - $wanted) < abs($best - $wanted)} {set best $sum}
+    }
+    set far [dict get $reach $best]
+    set order [lrepeat $units ""]
+    for {set i 0} {$i < $half} {incr i} {
+        set flip [expr {$i in $far}]
+        lset order [expr {$flip ? $units - 1 - $i : $i}] a
+        lset order [expr {$flip ? $i : $units - 1 - $i}] b
+    }
     return $order
 }
 

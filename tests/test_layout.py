@@ -47,23 +47,23 @@ def test_outline_is_centred_on_the_mirror_axis(layout):
 def pair_order(units):
     """The generator's order of the input pair's units, from its own procs."""
     text = (ROOT / "layout" / "lpf_ota.tcl").read_text()
-    procs = "".join(re.search(rf"(?ms)^proc {name} .*?^}}\n", text)[0] for name in ("abba", "pair_order"))
+    procs = re.search(r"(?ms)^proc pair_order .*?^}\n", text)[0]
     done = subprocess.run(["tclsh"], input=procs + f"puts [join [pair_order {units}] {{}}]\n", capture_output=True,
                           text=True, check=True)
     return done.stdout.strip()
 
 
-# four units a side keep ABBA, which shares a centroid but is not mirrored
-@pytest.mark.parametrize("units", [2, 6, 8, 10, 12, 14, 16, 20, 24])
+@pytest.mark.parametrize("units", [2, 4, 6, 8, 10, 12, 14, 16, 20, 24, 28, 32])
 def test_pair_order_mirrors_inp_into_inn(units):
     order = pair_order(units)
     assert len(order) == units and order.count("a") == order.count("b")
     assert order[::-1].translate(str.maketrans("ab", "ba")) == order
 
 
-@pytest.mark.parametrize("units", [6, 8, 10, 12, 14, 16, 20, 24])
-def test_pair_order_puts_the_centroids_together(units):
+@pytest.mark.parametrize("units, apart", [(2, 1), (4, 2), (6, 1), (8, 0), (10, 1), (12, 0), (14, 1), (16, 0), (20, 0),
+                                          (24, 0), (28, 0), (32, 0)])
+def test_pair_order_puts_the_centroids_together(units, apart):
     order = pair_order(units)
     sums = [sum(index for index, unit in enumerate(order) if unit == side) for side in "ab"]
-    # an odd number of units a side cannot share a centroid in a mirrored order; they stay one place apart
-    assert abs(sums[0] - sums[1]) == (1 if units % 4 else 0)
+    # an odd number of units a side cannot share a centroid in a mirrored order, nor can two a side
+    assert abs(sums[0] - sums[1]) == apart

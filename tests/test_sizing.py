@@ -272,7 +272,7 @@ def test_differential_gain_holds_the_output_common_mode(scales):
     ((3000, 4000, 5000, 6000, 7000), 3000), ((7000, 6000, 5000, 4000, 3000), 3000), ((6000, 5500, 5000, 4500, 6500), 4500),
 ], ids=["low_end", "high_end", "inside"])
 def test_predict_takes_the_least_gain_over_the_swing(monkeypatch, gains, least):
-    by_level = dict(zip(sizing.LEVELS, gains))
+    by_level = dict(zip(sizing.levels(sizing.load_targets(TARGETS)), gains))
 
     def operating_point(circuit, vcmi, vcm, ibias, level, bias):
         halves = {side: {"i_source": 10e-6, "level": level} for side in "ab"}
@@ -447,3 +447,21 @@ def test_search_refuses_a_supply_over_the_budget(monkeypatch, supply, refused):
             sizing.size(sizing.load_targets(TARGETS))
     else:
         sizing.size(sizing.load_targets(TARGETS))
+
+
+def test_predict_follows_the_swing_of_the_targets(monkeypatch):
+    asked = []
+
+    def operating_point(circuit, vcmi, vcm, ibias, level, bias):
+        asked.append(level)
+        return {"i_tail_ua": 20.0, "i_bias_ua": 6.0}, {side: {"i_source": 10e-6} for side in "ab"}
+
+    monkeypatch.setattr(sizing, "Circuit", lambda *arguments: None)
+    monkeypatch.setattr(sizing, "bias_point", lambda circuit, ibias: {})
+    monkeypatch.setattr(sizing, "operating_point", operating_point)
+    monkeypatch.setattr(sizing, "differential_gain", lambda halves: 5000.0)
+    monkeypatch.setattr(sizing, "loop", lambda halves, network: {"ugf_mhz": 12.0, "gbw_mhz": 17.0, "pm_deg": 70.0})
+    targets = sizing.load_targets(TARGETS)
+    wide = sizing.Targets({**targets.values, "swing": 1.1}, targets.roles, targets.fixed, targets.point)
+    sizing.predict({}, "tt", 3.3, wide, network={"cload": 0.5e-12})
+    assert asked == [-2.2, -1.1, 0.0, 1.1, 2.2]

@@ -260,7 +260,12 @@ def test_cap_table_off_by_more_than_the_tolerance_fails(tmp_path, scale, passes)
 
 
 def test_cap_build_at_tt_meets_the_kit_terms(tmp_path):
+    # a build sweeps the single-device tables again on use, so it clears the old ones
+    stale = tmp_path / "tables" / "devices" / "sg13_hv_nmos_w1_l2.tt.npz"
+    stale.parent.mkdir(parents=True)
+    stale.write_bytes(b"from an older sweep")
     written, _ = tables.build(tmp_path / "tables", chosen=["tt"], devices=(), workers=1)
+    assert not stale.parent.exists()
     assert written == ["cap_cmim.tt.npz"]
     assert sorted(path.name for path in tmp_path.iterdir()) == ["tables"]
     table = lookup.CapTable(tmp_path / "tables" / "cap_cmim.tt.npz")

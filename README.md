@@ -4,7 +4,7 @@ gelric sizes and verifies the active differential switched-capacitor low-pass fi
 
 ## Commands
 
-The main job on the built-in design (netlist the schematic, then run every bench across the five corners):
+The main job on the built-in design (build the gm/ID tables, size the OTA from `design/lpf.toml` with its predictions at every corner, netlist the schematic, then run every bench across the five corners):
 
     make design
 
@@ -16,7 +16,7 @@ Sign-off of the cells, with layouts built from source:
 
     make signoff
 
-`make views` builds the netlist, the layout and the rewritten schematic into `build/`. The schematic `xschem/lpf_ota.sch` is drawn in xschem, and `python3 -m gelric write` (or `make schematic`) writes only the device sizes of `design/lpf_ota.sizes.toml` into it. `python3 -m gelric op --corner CORNER --param NAME=VALUE` prints the operating point of every OTA device, and `python3 -m gelric nets NETLIST NET ...` the wiring capacitance of nets of an extracted netlist. `python3 layout/sweep.py` builds the layout at other sizes and runs DRC and LVS on each.
+`python3 -m gelric tables` sweeps the kit's devices into gm/ID and capacitor tables in `build/tables`, `python3 -m gelric size` writes `design/lpf_ota.sizes.toml` from the targets in `design/lpf.toml` and the tables, and `python3 -m gelric check baseline low_power fast` compares the predictions of three sizing points with ngspice (`doc/gelric.rst`). `make views` builds the netlist, the layout, and the sizes and schematic that gelric regenerates, into `build/`. The schematic `xschem/lpf_ota.sch` is drawn in xschem, and `python3 -m gelric write` (or `make schematic`) writes only the device sizes of `design/lpf_ota.sizes.toml` into it. `python3 -m gelric op --corner CORNER --param NAME=VALUE` prints the operating point of every OTA device, and `python3 -m gelric nets NETLIST NET ...` the wiring capacitance of nets of an extracted netlist. `python3 layout/sweep.py` builds the layout at other sizes and runs DRC and LVS on each.
 
 ## Tools
 
@@ -27,7 +27,7 @@ The project needs Python 3.11 with numpy, scipy, pandas, klayout and pytest (`re
 | path | contents |
 |---|---|
 | gelric/ | the Python package |
-| design/ | sizes that the schematic, the layout and the benches read |
+| design/ | targets, and the sizes that gelric writes and the schematic, the layout and the benches read |
 | xschem/ | schematics and symbols |
 | layout/ | Magic Tcl generators |
 | benches/ | ngspice testbenches |
