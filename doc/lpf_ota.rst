@@ -3,7 +3,7 @@ lpf_ota
 
 ``lpf_ota`` is the fully differential folded-cascode OTA of the filter. A PMOS input pair with a cascoded PMOS tail folds into NMOS sinks, whose gates are the common-mode feedback input ``cmfb``, and the output branches are NMOS and PMOS cascodes. A wide-swing cascode bias generator fed by ``ibias`` sets every bias voltage, and ``pd`` turns the cell off. Every device is an sg13_hv_nmos or sg13_hv_pmos.
 
-The sizes are in ``design/lpf_ota.sizes.toml``. The schematic ``xschem/lpf_ota.sch`` and its symbol are drawn in xschem, the signal path as two mirrored columns (PMOS sources, PMOS cascodes, outputs, NMOS cascodes, folding sinks) with the tail and the input pair between them, and the bias generator and power-down below. ``python3 -m gelric write`` writes the w, l and ng of each device from the sizes file into the drawn sheet and changes nothing else, and ``layout/lpf_ota.tcl`` reads the same file to draw the layout in Magic. The sizes come from a short gm/ID sweep at tt, 27 C, starting from the plan's baseline budget. The sizing tool will regenerate the file.
+The sizes are in ``design/lpf_ota.sizes.toml``. The schematic ``xschem/lpf_ota.sch`` and its symbol are drawn in xschem, the signal path as two mirrored columns (PMOS sources, PMOS cascodes, outputs, NMOS cascodes, folding sinks) with the tail and the input pair between them, and the bias generator and power-down below. ``python3 -m gelric write`` writes the w, l and ng of each device from the sizes file into the drawn sheet and changes nothing else, and ``layout/lpf_ota.tcl`` reads the same file to draw the layout in Magic. The sizes are written by ``python3 -m gelric size`` from the targets in ``design/lpf.toml`` and the kit's gm/ID tables (see the gelric page), which chose cascodes of 0.8 um.
 
 Ports
 -----
@@ -55,44 +55,44 @@ Circuit
      - W/L (um), fingers
    * - M1a, M1b
      - PMOS input pair, body at the tail
-     - 96/1, 10
+     - 104.16/1, 12
    * - M0, M0c
      - PMOS tail and its cascode
-     - 72/2, 8 and 60/1, 6
+     - 78.08/2, 8 and 63.35/1, 7
    * - M3a, M3b
      - NMOS folding sinks
-     - 22/2, 4
+     - 23.48/2, 4
    * - M5a, M5b
      - NMOS cascodes
-     - 15/1, 2
+     - 10.82/0.8, 2
    * - M7a, M7b, M9a, M9b
      - PMOS sources and cascodes
-     - 36/2, 4 and 50/1, 5
+     - 39.04/2, 4 and 40.5/0.8, 5
    * - MB1, MB2, MB3
      - reference diode and bias sinks
-     - 1.6/2
+     - 1.65/2
    * - MP2, MP2c
      - cascoded PMOS reference for vbp
-     - 5/2 and 7/1
+     - 5.56/2 and 5.77/0.8
    * - MP3
      - PMOS diode for the cascode bias vbpc
-     - 1.5/4
+     - 1.92/5
    * - MP4, MP4c, MN4
      - branch for the NMOS cascode bias vbnc
-     - 5/2, 7/1 and 0.6/6
+     - 5.56/2, 5.77/0.8 and 0.88/10
    * - MP5, MP5c, MN5
      - branch for vbcm
-     - 5/2, 7/1 and 1.6/2
+     - 5.56/2, 5.77/0.8 and 1.6/2
    * - MI1, MI2, MS1 to MS6
      - power-down inverter and switches
      - minimum length
 
-The input pair sits in its own n-well tied to the tail, which removes its body effect. At ss, -40 C and 3.135 V the tail cascode M0c keeps its VDS above its Vdsat up to an input common mode of 1.87 V, although its gm/gds has already fallen from 639 at 1.2 V to 64 at 1.80 V (``python3 -m gelric op --corner ss_cold_low --param vcmi=V`` on the schematic netlist at commit 0c81108, V stepped by 10 mV). The filter holds the input common mode at 1.2 V and moves it by at most 0.16 V. The NMOS mirrors of the bias generator are not cascoded, because the folding sinks are set by the common-mode feedback and only vbcm depends on them. The PMOS reference is cascoded like the output branches, so the tail and the PMOS sources copy it within a few per cent.
+The input pair sits in its own n-well tied to the tail, which removes its body effect. At ss, -40 C and 3.135 V the tail cascode M0c keeps its VDS above its Vdsat up to an input common mode of 1.88 V, although its gm/gds has already fallen from 652 at 1.2 V to 80 at 1.80 V (``python3 -m gelric op --corner ss_cold_low --param vcmi=V`` on the schematic netlist of the sizes of commit 98d309d, V stepped by 10 mV). The filter holds the input common mode at 1.2 V and moves it by at most 0.16 V. The NMOS mirrors of the bias generator are not cascoded, because the folding sinks are set by the common-mode feedback and only vbcm depends on them. The PMOS reference is cascoded like the output branches, so the tail and the PMOS sources copy it within a few per cent.
 
 Operating point
 ---------------
 
-At tt, 27 C, in the ``ota_ac`` testbench at 0 V differential output (``python3 -m gelric op``, schematic netlist, commit 0c81108):
+At tt, 27 C, in the ``ota_ac`` testbench at 0 V differential output (``python3 -m gelric op``, schematic netlist, sizes of commit 98d309d):
 
 .. list-table::
    :header-rows: 1
@@ -103,49 +103,49 @@ At tt, 27 C, in the ``ota_ac`` testbench at 0 V differential output (``python3 -
      - gm/gds
      - VDS - Vdsat (V)
    * - M1a
-     - 15.2
-     - 14.3
+     - 14.9
+     - 14.7
      - 1110
-     - 1.35
+     - 1.30
    * - M0
-     - 30.4
-     - 7.5
-     - 228
-     - 0.13
+     - 29.7
+     - 7.8
+     - 276
+     - 0.15
    * - M0c
-     - 30.4
-     - 9.5
-     - 684
-     - 0.89
+     - 29.7
+     - 9.8
+     - 695
+     - 0.90
    * - M3a
-     - 30.4
-     - 7.5
-     - 81
-     - 0.21
+     - 29.7
+     - 7.8
+     - 94
+     - 0.25
    * - M5a
-     - 15.2
-     - 11.8
-     - 110
-     - 1.06
+     - 14.9
+     - 11.9
+     - 84
+     - 1.02
    * - M7a
-     - 15.2
-     - 7.5
-     - 313
-     - 0.17
+     - 14.9
+     - 7.8
+     - 371
+     - 0.18
    * - M9a
-     - 15.2
-     - 11.5
-     - 802
+     - 14.9
+     - 11.8
+     - 529
      - 1.13
 
-The vdd current is 69.3 uA at tt (68.8 uA at ss_hot to 70.1 uA at ff_cold) without the 2 uA reference: 30.4 uA in the tail, 2 x 15.2 uA in the PMOS sources and 8.5 uA in the bias generator. These are the sums of the drain currents of M0, M7a, M7b and MP2 to MP5 that ``python3 -m gelric op --corner CORNER`` prints at commit 0c81108.
+The vdd current is 70.0 uA at tt with the 2 uA reference: 29.7 uA in the tail, 2 x 14.9 uA in the PMOS sources and 8.5 uA in the bias generator (the drain currents of M0, M7a, M7b and MP2 to MP5 that ``python3 -m gelric op`` prints, and 69.96 uA from the supply run of ``python3 -m gelric check baseline``, both on the sizes of commit 98d309d). gelric predicted 70.3 uA.
 
 Layout
 ------
 
 ``make layout`` runs ``layout/lpf_ota.tcl`` in Magic and writes ``build/lpf_ota.gds``. The generator draws every device itself from the sizes file, so a change of size needs no edit of the script. ``python3 layout/sweep.py`` builds the cell at other sizes and runs DRC and LVS on each. At commit 95bc328 every set passed: every width halved, every width doubled, the cascodes of the fault at minimum length and 80 random sets of finger widths and lengths (``--random 20 --seed 7`` and ``--random 60 --seed 11``). The random sets keep one finger size within each matched group, because the generator requires it.
 
-The cell is drawn about a vertical axis at x = 0, and every a device has its b device mirrored about it. The PMOS devices sit in one n-well with an n-tap ring tied to vdd, in two rows. The upper row holds the current sources on vbp. M7a, M7b and M0 share one diffusion in the order dummy, M7a, M7b, M0, M7b, M7a, dummy (two-finger units), so the two PMOS sources and the tail share one centroid at the axis, with MP4 and MP5 to the left and MP2 to the right. Under it the cascodes on vbpc are MP5c, MP4c, M9a, M0c, MP3, M9b and MP2c, with the power-down PMOS devices between M9a and M0c. The input pair has its own n-well and n-tap ring tied to the tail. It is one row of two-finger units in ABBA order. With ten fingers a side each half has five units, so the two centroids sit 0.2 of a unit, 0.55 um, apart. Twelve fingers a side would put the centroids together, but in a trial build of the earlier layout that loaded inp 1.0 fF more than inn, so ten fingers are kept. The NMOS devices sit in a p-tap ring tied to vss. Their upper row holds the power-down switches, M5a, MN4 and M5b. The lower row holds MB2, MB1 and MN5 on the left and MB3 beyond M5b on the right, with the folding sinks between them. The sinks are interdigitated on one diffusion centred under the pair, in ABBA units of two fingers whose two centroids coincide. An outer p-tap ring tied to vss surrounds the cell, and its outline is centred on the axis.
+The cell is drawn about a vertical axis at x = 0, and every a device has its b device mirrored about it. The PMOS devices sit in one n-well with an n-tap ring tied to vdd, in two rows. The upper row holds the current sources on vbp. M7a, M7b and M0 share one diffusion in the order dummy, M7a, M7b, M0, M7b, M7a, dummy (two-finger units), so the two PMOS sources and the tail share one centroid at the axis, with MP4 and MP5 to the left and MP2 to the right. Under it the cascodes on vbpc are MP5c, MP4c, M9a, M0c, MP3, M9b and MP2c, with the power-down PMOS devices between M9a and M0c. The input pair has its own n-well and n-tap ring tied to the tail. It is one row of two-finger units whose mirror image exchanges the a and b units, so that inp and inn route as mirror images. With an odd number of units a side (ten fingers) the ABBA order does that, and the two centroids sit 0.2 of a unit apart. The sizing gives twelve fingers a side, six units, for which ABBA is symmetric instead. A build with it at commit 98d309d loaded inp 1.03 fF more than inn and fa 0.82 fF more than fb (``python3 -m gelric nets`` on the extracted cell). For an even number of units a side the generator therefore picks a or b from each pair of mirrored places so that both centroids fall on the axis, which gives b a b a a a b b b a b a for six units. The NMOS devices sit in a p-tap ring tied to vss. Their upper row holds the power-down switches, M5a, MN4 and M5b. The lower row holds MB2, MB1 and MN5 on the left and MB3 beyond M5b on the right, with the folding sinks between them. The sinks are interdigitated on one diffusion centred under the pair, in ABBA units of two fingers whose two centroids coincide. An outer p-tap ring tied to vss surrounds the cell, and its outline is centred on the axis.
 
 Every matched row ends in a dummy finger at each end, on the same diffusion. Where the end column is a supply (the source row on vdd, the sinks on vss, the pair on the tail), the dummy's gate, source and drain are on that supply. The cascodes M5a, M5b, M9a and M9b end on signal nets, so their dummies take the gate, source and drain of the end column's net (fa, fb, pa, outn, pb, outp). LVS drops a dummy whose terminals are all on one net, but not one whose gate is on a supply while its source and drain are on a signal net, which is why the cascode dummies are tied to their own node. Each dummy's gate bar faces the nearest ring, which needs 0.6 um more room there.
 
@@ -153,12 +153,12 @@ The rails of a matched pair run the whole row, so both nets carry the same metal
 
 Both inputs come down from the pair's gate bars on metal3 lanes at x = -0.6 um (inp) and +0.6 um (inn), either side of the tail lane, to pins in a 2.4 um channel between the pair's n-well and the NMOS ring. The lanes run the same length, and inn's runs on above its via to the height of inp's. The filter is to reach the pins from below on metal4, as the trial below shows.
 
-In the sign-off run of ``.ci/run`` on a fresh clone at commit 95bc328 the cell is clean in the kit's DRC deck, matches its schematic in LVS (32 devices, 10 ports), and extracts with 288 fF of wiring capacitance. It is 65.3 um by 63.7 um, 4157 um2. The landed layout (commit ef1e635) was 57.7 um by 58.9 um, 3397 um2. Centring the outline on the axis adds about 350 um2, because the bias lanes and the power-down switches lie on the left. The dummies' room and the input channel add about 310 um2.
+At commit c078f55 the cell is clean in the kit's DRC deck and matches its schematic in LVS (32 devices, 10 ports) in ``signoff run signoff/lpf.toml --only drc,lvs,pex``, and its extracted netlist (``signoff extract signoff/lpf.toml lpf_ota``) holds 288 fF of wiring capacitance. It is 64.5 um by 60.9 um, 3924 um2. With the earlier sizes (commit 95bc328) it was 65.3 um by 63.7 um, 4157 um2, and the landed layout (commit ef1e635) was 57.7 um by 58.9 um, 3397 um2. Centring the outline on the axis adds about 350 um2, because the bias lanes and the power-down switches lie on the left. The dummies' room and the input channel add about 310 um2 (both at commit 95bc328).
 
 Balance of the extracted pairs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The wiring capacitance of each net to all others is the sum of the coupling capacitors of its pieces in the extracted netlist (``python3 -m gelric nets build/signoff/lpf/netlists/lpf_ota.spice NET ...`` after the sign-off run of ``.ci/run`` on a fresh clone, commits ef1e635 and 95bc328).
+The wiring capacitance of each net to all others is the sum of the coupling capacitors of its pieces in the extracted netlist (``python3 -m gelric nets NETLIST NET ...``, on the sign-off runs of ``.ci/run`` at commits ef1e635 and 95bc328 and on ``signoff extract`` at commit c078f55).
 
 .. list-table::
    :header-rows: 1
@@ -166,57 +166,66 @@ The wiring capacitance of each net to all others is the sum of the coupling capa
    * - pair
      - ef1e635 (fF)
      - 95bc328 (fF)
-     - difference at 95bc328 (fF)
+     - c078f55 (fF)
+     - difference at c078f55 (fF)
    * - inp, inn
      - 22.72, 22.69
      - 24.93, 24.91
-     - +0.02
+     - 27.73, 27.70
+     - +0.03
    * - outp, outn
      - 8.88, 8.93
      - 10.00, 10.08
-     - -0.08
+     - 8.70, 8.71
+     - -0.02
    * - fa, fb
      - 17.92, 17.90
      - 27.37, 27.24
-     - +0.12
+     - 28.41, 28.27
+     - +0.14
    * - pa, pb
      - 9.27, 9.26
      - 14.11, 14.55
-     - -0.44
+     - 12.93, 13.32
+     - -0.39
 
-Of the pa and pb difference, np4 on the left and np2 on the right, which are neighbours in mirror positions, take 0.38 fF and 0.30 fF. Most of the rest is vbpc, whose diode MP3 and whose lane to MB3 lie on the b side.
+Of the pa and pb difference at commit 95bc328, np4 on the left and np2 on the right, which are neighbours in mirror positions, took 0.38 fF and 0.30 fF. Most of the rest was vbpc, whose diode MP3 and whose lane to MB3 lie on the b side. The bias generator is not mirrored, so this difference stays.
 
 Inputs with mirrored exits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make -f layout/Makefile exits`` writes two trial views, ``build/lpf_ota_exits_m2.gds`` with metal2 exits from the pins along the input channel to the cell's left and right edges (31.9 um each), and ``build/lpf_ota_exits_m4.gds`` with metal4 exits from the pins straight down to 2 um below the cell (22.7 um each). Each view was copied over ``build/lpf_ota.gds`` in a copy of the project and extracted with ``signoff extract signoff/lpf.toml lpf_ota`` at commit 95bc328.
+``make -f layout/Makefile exits`` writes two trial views, ``build/lpf_ota_exits_m2.gds`` with metal2 exits from the pins along the input channel to the cell's left and right edges (31.9 um each), and ``build/lpf_ota_exits_m4.gds`` with metal4 exits from the pins straight down to 2 um below the cell (22.7 um each). Each view was copied over ``build/lpf_ota.gds`` in a copy of the project and extracted with ``signoff extract signoff/lpf.toml lpf_ota``, at commit 95bc328 and again at commit c078f55 with gelric's sizes.
 
 .. list-table::
    :header-rows: 1
 
    * - exits
-     - inp (fF)
-     - inn (fF)
-     - inp - inn (fF)
+     - inp, inn at 95bc328 (fF)
+     - inp - inn at 95bc328 (fF)
+     - inp, inn at c078f55 (fF)
+     - inp - inn at c078f55 (fF)
    * - none (the cell)
-     - 24.93
-     - 24.91
+     - 24.93, 24.91
      - +0.02
+     - 27.73, 27.70
+     - +0.03
    * - metal2 along the channel
-     - 27.72
-     - 27.51
+     - 27.72, 27.51
      - +0.21
+     - 30.46, 30.26
+     - +0.20
    * - metal4 straight down
-     - 27.13
-     - 27.10
+     - 27.13, 27.10
+     - +0.03
+     - 29.76, 29.73
      - +0.03
 
-The metal2 exits cross the bias, pd and pdb lanes that lie on the left side only, which leaves 0.21 fF, over the 0.2 fF that the CMRR budget allows the switched top-plate nets in all. The metal4 exits pass over mirrored parts of the cell and keep 0.03 fF. The filter therefore brings its top-plate nets to these pins on metal4 from below. As a second figure, the metal2 exit's area and fringe capacitance to the substrate by the values of Magic's extraction rules (18.18 aF/um2 and 34.80 aF/um for each edge, 0.3 um by 31.9 um) is 2.39 fF, against the 2.78 fF (inp) and 2.60 fF (inn) that the extraction adds. The rest is the crossings with the metal3 lanes, of which the inp side has more.
+The metal2 exits cross the bias, pd and pdb lanes that lie on the left side only, which leaves 0.20 to 0.21 fF, the whole 0.2 fF that the CMRR budget allows the switched top-plate nets in all. The metal4 exits pass over mirrored parts of the cell and keep 0.03 fF. The filter therefore brings its top-plate nets to these pins on metal4 from below. As a second figure at commit 95bc328, the metal2 exit's area and fringe capacitance to the substrate by the values of Magic's extraction rules (18.18 aF/um2 and 34.80 aF/um for each edge, 0.3 um by 31.9 um) is 2.39 fF, against the 2.78 fF (inp) and 2.60 fF (inn) that the extraction adds. The rest is the crossings with the metal3 lanes, of which the inp side has more.
 
 N-well of the input pair
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The input pair's n-well is tied to the tail. It is 450.2 um2 with 94.4 um of edge, and the extracted netlist holds no capacitance between tail and vss, because Magic's extraction does not model well junctions. The kit's n-well diode (``ddnwpsub`` in ``diodes.lib``, 70.1 aF/um2 and 471 aF/um at 0 V) gives 76 fF at 0 V and about 45 fF at the tail's 2 V. A copy of the extracted netlist with 76 fF from a piece of tail to vss gave the same ``ota_ac`` figures at all five corners to five decimal places (``python3 -m gelric run ota_ac --netlist COPY`` against the plain netlist, commit 95bc328). The tail is a common-mode node, which a differential loop-gain bench cannot see, so no row of ``lpf_ota`` moves and no 'tool:' row is added. The filter's ``cmrr`` and ``settle`` benches can see it, and are to be run once with the same estimate when they exist, which ``signoff/pending`` lists under ``gelric:cell:lpf_cmfb`` and ``gelric:cell:lpf``.
+The input pair's n-well is tied to the tail. At commit c078f55 it is 487.2 um2 with 103.6 um of edge (450.2 um2 and 94.4 um with the ten-finger pair of commit 95bc328), and the extracted netlist holds no capacitance between tail and vss, because Magic's extraction does not model well junctions. The kit's n-well diode (``ddnwpsub`` in ``diodes.lib``, 70.1 aF/um2 and 471 aF/um at 0 V) gives 83 fF at 0 V (76 fF before). A copy of the extracted netlist with 83 fF from a piece of tail to vss gave the same ``ota_ac`` figures at all five corners within 1e-5 (``python3 -m gelric run ota_ac --netlist COPY`` against the plain netlist, commit c078f55, as with 76 fF at commit 95bc328). The tail is a common-mode node, which a differential loop-gain bench cannot see, so no row of ``lpf_ota`` moves and no 'tool:' row is added. The filter's ``cmrr`` and ``settle`` benches can see it, and are to be run once with the same estimate when they exist, which ``signoff/pending`` lists under ``gelric:cell:lpf_cmfb`` and ``gelric:cell:lpf``.
 
 Results
 -------
@@ -276,7 +285,7 @@ The gain at 0 V output agrees with the slope of an open-loop DC transfer of the 
 Crossings
 ---------
 
-``ota_ac`` was run once outside CI on the extracted netlist at the crossings of the operating ranges, with ``signoff sim signoff/lpf.toml ota_ac --corner CORNER --at temp=T --at vdd=V`` at commit 95bc328, CORNER giving the process. These are the points of the plan, ss at -40 C and ff at 85 C and 3.135 V, together with ss at -40 C and 3.135 V, ss and fs at 85 C and 3.135 V, and both ends at 3.465 V. The capacitor corners do not reach this bench, whose capacitors are ideal, so ss with bcs and ff with wcs capacitors repeat ss at 85 C and ff at -40 C. Every crossing meets ``ota_gain``, ``ota_pm`` and ``ota_gain_margin``.
+``ota_ac`` was run once outside CI on the extracted netlist at the crossings of the operating ranges, with ``signoff sim signoff/lpf.toml ota_ac --corner CORNER --at temp=T --at vdd=V`` at commit c078f55, CORNER giving the process. These are the points of the plan, ss at -40 C and ff at 85 C and 3.135 V, together with ss at -40 C and 3.135 V, ss and fs at 85 C and 3.135 V, and both ends at 3.465 V. The capacitor corners do not reach this bench, whose capacitors are ideal, so ss with bcs and ff with wcs capacitors repeat ss at 85 C and ff at -40 C. Every crossing meets ``ota_gain``, ``ota_pm`` and ``ota_gain_margin``.
 
 .. list-table::
    :header-rows: 1
@@ -286,37 +295,37 @@ Crossings
      - gain_mid_db
      - pm_deg
    * - ss, -40 C, 3.3 V
-     - 76.63
-     - 79.86
-     - 85.09
+     - 75.84
+     - 78.68
+     - 85.54
    * - ss, -40 C, 3.135 V
-     - 76.60
-     - 79.85
-     - 85.09
+     - 75.81
+     - 78.67
+     - 85.55
    * - ff, 85 C, 3.135 V
-     - 75.73
-     - 79.69
-     - 85.61
+     - 74.21
+     - 78.41
+     - 85.99
    * - ss, 85 C, 3.135 V
-     - 75.54
-     - 79.85
-     - 85.64
+     - 73.77
+     - 78.55
+     - 86.01
    * - fs, 85 C, 3.135 V
-     - 75.53
-     - 79.59
-     - 85.68
+     - 73.97
+     - 78.31
+     - 86.05
    * - ff, -40 C, 3.465 V
-     - 76.54
-     - 79.73
-     - 85.01
+     - 75.80
+     - 78.55
+     - 85.49
    * - ss, 85 C, 3.465 V
-     - 75.72
-     - 79.88
-     - 85.63
+     - 73.89
+     - 78.58
+     - 86.00
 
 The ss and fs crossings at 85 C and 3.135 V are not in the plan's list. They were added after the design review showed that an OTA with a low cascode bias passes the plan's crossings and fails there (design review C2). The case is kept as the rows ``ota_gain_low_supply`` and ``ota_gain_margin_low_supply`` of ``signoff/lpf.toml``, which every sign-off run measures at ss_hot and fs_hot with a 3.135 V supply on the extracted netlist.
 
-``python3 -m gelric run ota_ac --corner NAME`` runs the same points on the schematic netlist, under the names of ``gelric.corners.CROSSINGS`` (ss_cold, ss_cold_low, ff_hot_low, ss_hot_low, fs_hot_low, ff_cold_high, ss_hot_high, ss_bcs and ff_wcs). At commit 95bc328 they gave 75.55 dB (fs_hot_low) to 76.64 dB (ss_cold) of least gain and 85.75 deg (ff_cold_high, ff_wcs) to 86.37 deg of phase margin.
+``python3 -m gelric run ota_ac --corner NAME`` runs the same points on the schematic netlist, under the names of ``gelric.corners.CROSSINGS`` (ss_cold, ss_cold_low, ff_hot_low, ss_hot_low, fs_hot_low, ff_cold_high, ss_hot_high, ss_bcs and ff_wcs). On the sizes of commit 98d309d they gave 73.79 dB (ss_hot_low) to 75.85 dB (ss_cold) of least gain and 86.06 deg (ff_cold_high) to 86.61 deg of phase margin.
 
 Fault
 -----

@@ -1,0 +1,144 @@
+gelric
+======
+
+gelric is the Python package that sizes ``lpf_ota`` from gm/ID tables of the kit, writes its schematic, and runs the benches in batch ngspice. Every simulation runs in its own folder with a copy of the kit's ``.spiceinit``, one ngspice thread and reltol = 1e-4, and any error line or non-zero exit of ngspice is an error of the command.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - reads
+     - writes
+   * - ``python3 -m gelric tables``
+     - the kit's models, the corners of ``signoff/lpf.limits.toml``
+     - ``build/tables``, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and the cap_cmim tables at every corner
+   * - ``python3 -m gelric size``
+     - ``design/lpf.toml``, ``build/tables``
+     - ``design/lpf_ota.sizes.toml`` (``--out`` elsewhere, ``--point`` another sizing point)
+   * - ``python3 -m gelric check POINT ...``
+     - ``design/lpf.toml``, ``build/tables``
+     - the sized point's schematic, netlist and runs under ``build/check/POINT``; exits non-zero when a prediction is more than 5 % off
+   * - ``python3 -m gelric write``
+     - ``design/lpf_ota.sizes.toml``, the drawn ``xschem/lpf_ota.sch``
+     - the w, l and ng of every device in the sheet, nothing else
+   * - ``python3 -m gelric run ota_ac``
+     - ``build/lpf_ota.spice``
+     - the bench's figures at the five corners (``--corner`` for crossings)
+   * - ``python3 -m gelric op``
+     - ``build/lpf_ota.spice``
+     - the operating point of every OTA device
+   * - ``python3 -m gelric nets NETLIST NET ...``
+     - an extracted netlist
+     - the wiring capacitance of the nets
+
+``make tables``, ``make sizes`` and ``make schematic`` run the first, second and fourth commands. In CI, ``make views`` sizes the OTA again into ``build/design/lpf_ota.sizes.toml`` and writes ``build/xschem/lpf_ota.sch`` from it, and the sign-off's rebuilt check holds both to the committed files.
+
+Tables
+------
+
+Each device is swept in one ngspice run per length and corner, at a width of 10 um with one finger. The run steps VGS from 0 to 3.3 V in 20 mV steps and VDS from 0.05 to 3.3 V in 50 mV steps at VSB of 0, 0.5 and 1.0 V. The lengths are 0.45 um (0.40 um for the pmos), 0.6, 0.8, 1, 1.5, 2, 3, 5 and 10 um. The models are the kit's ``cornerMOShv.lib`` at the corner's process and temperature. Voltages and currents of the pmos are stored as magnitudes (VSG, VSD, VBS).
+
+The cap_cmim table holds the capacitance of every w and l from 1 to 40 um in 1 um steps, from an AC run at 1 MHz with ``cornerCAP.lib`` at the corner's capacitor section (typ, bcs or wcs) and temperature.
+
+A table is a numpy ``.npz`` file named ``DEVICE.CORNER.npz`` with a JSON header in the array ``meta`` (format, kind, kit, device, corner, process or capacitor section, temperature, width, axes). A transistor table holds the axes ``l``, ``vsb``, ``vds`` and ``vgs`` and one array of shape (l, vsb, vds, vgs) for each quantity below. Reading refuses a missing, truncated or garbled file, a header of another kind, format or kit, an axis that does not rise and an array of the wrong shape or with values that are not finite.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - unit
+     - from the PSP operating point
+   * - id
+     - A/um
+     - ids
+   * - gm, gds, gmb
+     - S/um
+     - gm, gds, gmb
+   * - cgg
+     - F/um
+     - cgg + cgsol + cgdol, the whole gate
+   * - cgd
+     - F/um
+     - cgdol + cgd
+   * - cdd
+     - F/um
+     - cdd + cjd + cgdol, what the drain node sees
+   * - css
+     - F/um
+     - css + cjs + cgsol
+   * - vth, vdsat
+     - V
+     - vth, vdss
+   * - idb
+     - A/um
+     - idb, the drain's current to the bulk (impact ionisation and junction)
+
+The PSP model reports cgg and cgd without overlap and cdd without junction, so the sums are stored. At the nominal bias of the design's NMOS cascodes the drain-to-bulk current is negligible, but with the output at 2.45 V the cascode below it draws about 1.3 nA from its drain, and the slope of that current (8.4 nS for a single M5b of the earlier sizes at VDS 2.02 V, in a one-device run) is a conductance from the output to vss that the cascode does not multiply. It took 1.2 dB off the predicted gain at +/-1.6 V at tt with the earlier sizes (77.71 against 76.50 dB, against 76.37 dB from ngspice) and takes 0.52 dB off the least gain of gelric's sizes at ss_hot, so the lookups give its slope as ``gdb``.
+
+A device with one finger narrower than 4 um is read from a table of its own width and length, built by the same sweep on first use and kept in ``build/tables/devices``, which a new build of the tables clears. At 1.6 um and 2 um length the kit's nmos runs 2 % above the 10 um table at the same bias, and at 0.6 um and 6 um length 11 % below it (one-device runs at tt), which put the cascode bias vbnc 33 mV low in the first predictions.
+
+Lookups
+-------
+
+``gelric.lookup.mos(device, corner)`` returns a table, and ``table.at(quantity, l, vgs, vds, vsb)`` a quantity at a bias point. Between the grid points a cubic spline in VDS and VGS is read on each grid length and VSB. Across VSB the threshold follows the square-root law, which three points do not hold well enough for a parabola, so each length's threshold is fitted as vth0 + gamma (sqrt(phi + VSB) - sqrt(phi)) and every VSB slice is read at the same overdrive before a parabola in VSB. Across lengths the same alignment is used with a parabola in log L through the three nearest lengths. ``lookup(name, l, vds, vsb, gm_id=...)`` answers as pygmid does: it finds the VGS at which the device runs at that gm/ID, on the side above the weak-inversion plateau, and returns the ratio there. The ratios are id_w, gm_id, gm_gds, gmb_gm, ft, vstar (2 / gm/ID), vdsat, vth, vgs and the per-width gm, gds and capacitances. ``vgs_for_current`` gives the VGS for a current per width, with VDS equal to VGS for a diode. A point outside the grid is an error and is never extrapolated.
+
+Against a direct ngspice operating point of the same 10 um device at tt (VGS 0.913 V, VDS 0.777 V and VSB 0.31 V, all off the grid, at L = 1 and 2 um), id, gm and gds agree within 0.33 %, and ID/W at gm/ID = 12.3 within 0.1 % (``tests/test_tables.py``). Between grid lengths the error grows. At 0.7 and 1.25 um the pmos gds is 1.7 to 2.0 % off, which the test keeps as a listed miss, and a comparison run once at 0.5 um gave up to 12 % in id in weak inversion (not kept as a test). The sizing therefore keeps every length on the grid. Near either end of the VGS range at a VSB between the grid points, the threshold-aligned reading would need VGS beyond the grid, so the slices are then read at the point's own VGS. At VGS 3.29 V and VSB 0.77 V that agrees with ngspice within 1 %, and in weak inversion below about 0.6 V at such a VSB the lookups are 1 to 4 % off (measured once, not kept as a test).
+
+Sizing
+------
+
+The targets are in ``design/lpf.toml``. The settling load, feedback factor, differential slew rate and closed-loop time constant give the tail current (slew rate times load) and the input pair's gm (load over feedback factor and time constant), so the pair's gm/ID follows. Each branch of PMOS sources and cascodes carries half the tail current. The gm/ID and length of the other roles are held in the file, except the lengths of the two cascodes, which are searched.
+
+The headroom at each end of the output swing is split evenly between the two devices of the stack, on top of their Vdsat at the chosen gm/ID. The top is taken at the low end of the supply range (3.135 V), because the bias diode fixes VSD of the PMOS sources and the output stack loses the whole supply step. The widths come from ID/W at each device's gm/ID, length and expected VDS and VSB. Fingers are at most 10 um wide, and their counts follow the layout generator: the PMOS sources a multiple of four, the tail twice the sources with the same finger, the sinks and the input pair even. The bias generator holds scaled copies of the sources, cascodes and sinks at 2 uA and two diodes, MP3 and MN4, whose widths put vbpc and vbnc where the headroom split wants them. A narrow diode is sized from its own table.
+
+The cascode lengths are stepped along the grid, both together, and the shortest pair whose predicted least gain over the swing is at least the target plus a guard (72 + 2 dB) at every corner and at 3.135 V at the hot corners is kept. The sizing fails when no length reaches it or when the predicted vdd current passes the 80 uA budget at any row.
+
+The sizes file gives w, l and ng of every device, and for the sized ones the gm/ID and current the sizing chose. ``[prediction.ROW]`` holds the predicted figures of each corner and supply, and ``[shortest_cascodes.ROW]`` the gain with both cascodes at the shortest length, the design of the fault ``cascode_min_length``.
+
+Predictions
+-----------
+
+gelric solves the OTA's DC operating point from the tables: the reference diode, the PMOS cascode diode, the wide-swing PMOS reference, the two bias branches, then for each half the source and cascode stack, the folding node, the tail and the common-mode gate that balances the sinks. Each solve is a bracketed root of a monotonic current balance.
+
+The DC gain comes from the small-signal half circuit (folding node, output, cascode source) with each device's gm, gmb, gds and drain-to-bulk conductance. The common-mode loop of the benches holds the output common mode, so with halves of transimpedance Za and Zb the differential gain is 2 gm1 Za Zb / (Za + Zb), which the weaker half sets at the ends of the swing. The gain is predicted at the five outputs of ``ota_ac`` (-1.6 to +1.6 V differential), and the least is ``gain_db``.
+
+The unity-gain frequency and phase margin are those of the same half circuit, with its node capacitances, in the ``ota_ac`` network read from the bench's own values: C1 + C3 back to an input node that holds C2 and the pair's gate capacitance, and the 0.5 pF load. The gain-bandwidth product is the unity frequency times the OTA's gain there, as the bench reads it. The vdd current is the sum of the tail, the two source branches, the four PMOS bias branches and the 2 uA reference.
+
+Check against ngspice
+---------------------
+
+``python3 -m gelric check baseline low_power fast`` sizes each point of ``design/lpf.toml``, writes its schematic, netlists it with xschem, runs ``ota_ac`` and an operating point at tt, and compares. Gain is compared in V/V, so 5 % is 0.42 dB. The run at commit 98d309d gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - targets
+     - gain at 0 V, predicted / simulated (dB)
+     - GBW (MHz)
+     - vdd current (uA)
+   * - low_power
+     - 8 V/us, 30 ns
+     - 80.38 / 80.10 (+3.2 %)
+     - 10.73 / 10.70 (+0.3 %)
+     - 41.15 / 41.23 (-0.2 %)
+   * - baseline
+     - 15.6 V/us, 18.6 ns
+     - 78.78 / 78.52 (+3.0 %)
+     - 17.07 / 16.98 (+0.5 %)
+     - 70.31 / 69.96 (+0.5 %)
+   * - fast
+     - 17.5 V/us, 14 ns
+     - 80.20 / 79.99 (+2.5 %)
+     - 20.46 / 20.33 (+0.6 %)
+     - 77.54 / 77.61 (-0.1 %)
+
+The gain is predicted about 0.25 dB high at every point. The predicted phase margin is 1.6 degrees above the bench's (88.0 against 86.4 degrees at tt), so it is printed but not compared. At the ends of the swing the least gain of the baseline is predicted 0.23 dB high at tt (75.50 against 75.27 dB) and 0.31 dB high at ss_hot (74.24 against 73.93 dB), from ``python3 -m gelric run ota_ac`` on the netlist of the same sizes. The baseline's shortest-cascode prediction (70.92 dB at ss_hot, 72.31 dB at ff_cold) agrees with the extracted fault run of the sign-off at commit 98d309d (70.72 and 72.24 dB).
+
+Table build time
+----------------
+
+``python3 -m gelric tables`` builds the 15 tables (90 transistor runs and 5 capacitor runs) in 20.3 s on this machine's 8 cores, with 96.5 s of user and 10.1 s of system time (``/usr/bin/time -v python3 -m gelric tables --folder /tmp/bench_tables`` at commit 569d190, the machine otherwise idle). With ``--workers 2``, as on a two-core machine, the same build took 55.3 s. The narrow devices' own tables add about 0.35 s each on first use.
