@@ -143,7 +143,7 @@ The vdd current is 70.0 uA at tt with the 2 uA reference: 29.7 uA in the tail, 2
 Layout
 ------
 
-``make layout`` runs ``layout/lpf_ota.tcl`` in Magic and writes ``build/lpf_ota.gds``. The generator draws every device itself from the sizes file, so a change of size needs no edit of the script. ``python3 layout/sweep.py`` builds the cell at other sizes and runs DRC and LVS on each. At commit 95bc328 every set passed: every width halved, every width doubled, the cascodes of the fault at minimum length and 80 random sets of finger widths and lengths (``--random 20 --seed 7`` and ``--random 60 --seed 11``). The random sets keep one finger size within each matched group, because the generator requires it.
+``make layout`` runs ``layout/lpf_ota.tcl`` in Magic and writes ``build/lpf_ota.gds``. The generator draws every device itself from the sizes file, so a change of size needs no edit of the script. ``python3 layout/sweep.py`` builds the cell at other sizes and runs DRC and LVS on each. At commit 95bc328 every set passed: every width halved, every width doubled, the cascodes of the fault at minimum length and 80 random sets of finger widths and lengths (``--random 20 --seed 7`` and ``--random 60 --seed 11``). With gelric's sizes at commit c078f55 the design, the halved, doubled and fault sets and 10 random sets (``--random 10 --seed 7``) passed. The random sets keep one finger size within each matched group, because the generator requires it.
 
 The cell is drawn about a vertical axis at x = 0, and every a device has its b device mirrored about it. The PMOS devices sit in one n-well with an n-tap ring tied to vdd, in two rows. The upper row holds the current sources on vbp. M7a, M7b and M0 share one diffusion in the order dummy, M7a, M7b, M0, M7b, M7a, dummy (two-finger units), so the two PMOS sources and the tail share one centroid at the axis, with MP4 and MP5 to the left and MP2 to the right. Under it the cascodes on vbpc are MP5c, MP4c, M9a, M0c, MP3, M9b and MP2c, with the power-down PMOS devices between M9a and M0c. The input pair has its own n-well and n-tap ring tied to the tail. It is one row of two-finger units whose mirror image exchanges the a and b units, so that inp and inn route as mirror images. With an odd number of units a side (ten fingers) the ABBA order does that, and the two centroids sit 0.2 of a unit apart. The sizing gives twelve fingers a side, six units, for which ABBA is symmetric instead. A build with it at commit 98d309d loaded inp 1.03 fF more than inn and fa 0.82 fF more than fb (``python3 -m gelric nets`` on the extracted cell). For an even number of units a side the generator therefore picks a or b from each pair of mirrored places so that both centroids fall on the axis, which gives b a b a a a b b b a b a for six units. The NMOS devices sit in a p-tap ring tied to vss. Their upper row holds the power-down switches, M5a, MN4 and M5b. The lower row holds MB2, MB1 and MN5 on the left and MB3 beyond M5b on the right, with the folding sinks between them. The sinks are interdigitated on one diffusion centred under the pair, in ABBA units of two fingers whose two centroids coincide. An outer p-tap ring tied to vss surrounds the cell, and its outline is centred on the axis.
 
@@ -234,7 +234,7 @@ Results
 
 gain_db is the least of the five DC differential gains, read as the OTA's output over its input at 1 Hz. pm_deg is the least phase margin of the Tian loop gain, ugf_mhz its unity-gain frequency at 0 V, and gbw_mhz that frequency divided by the feedback factor there.
 
-Extracted netlist (``rc``), sign-off run of ``.ci/run`` on a fresh clone at commit 95bc328:
+Extracted netlist (``rc``), sign-off run of ``.ci/run`` on a fresh clone at commit af29665:
 
 .. list-table::
    :header-rows: 1
@@ -246,41 +246,41 @@ Extracted netlist (``rc``), sign-off run of ``.ci/run`` on a fresh clone at comm
      - ugf_mhz
      - gbw_mhz
    * - tt
-     - 76.36
-     - 79.75
-     - 85.42
-     - 15.19
-     - 16.96
+     - 75.26
+     - 78.51
+     - 85.82
+     - 15.28
+     - 17.08
    * - ss_hot
-     - 75.72
-     - 79.86
-     - 85.63
-     - 13.01
-     - 14.52
+     - 73.91
+     - 78.57
+     - 86.00
+     - 13.07
+     - 14.60
    * - ff_cold
-     - 76.55
-     - 79.72
-     - 85.02
-     - 18.33
-     - 20.48
+     - 75.81
+     - 78.54
+     - 85.49
+     - 18.48
+     - 20.68
    * - sf_cold
-     - 76.78
-     - 79.99
-     - 84.99
-     - 18.08
-     - 20.20
+     - 75.99
+     - 78.81
+     - 85.46
+     - 18.24
+     - 20.41
    * - fs_hot
-     - 75.71
-     - 79.60
-     - 85.67
-     - 13.17
-     - 14.69
+     - 74.12
+     - 78.32
+     - 86.04
+     - 13.23
+     - 14.78
 
-``ota_gain`` (at least 66 dB), ``ota_pm`` (at least 55 deg) and the design target ``ota_gain_margin`` (at least 72 dB) are met at every corner, and ``ota_gain_low_supply`` and ``ota_gain_margin_low_supply`` give 75.54 dB (ss_hot) and 75.53 dB (fs_hot) at 3.135 V. Against the landed layout (86.27 deg and 76.36 dB at tt in the run of commit c5da3fa) the dummies lowered the phase margin by about 0.9 deg and left the gain unchanged to 0.01 dB.
+``ota_gain`` (at least 66 dB), ``ota_pm`` (at least 55 deg) and the design target ``ota_gain_margin`` (at least 72 dB) are met at every corner, and ``ota_gain_low_supply`` and ``ota_gain_margin_low_supply`` give 73.77 dB (ss_hot) and 73.97 dB (fs_hot) at 3.135 V. With the earlier sizes of 1 um cascodes (commit 95bc328) the least gain was 75.71 to 76.78 dB and 75.53 dB at 3.135 V. gelric chose 0.8 um as the shortest cascodes whose predicted least gain holds 72 dB plus its 2 dB guard at every row, so the margin to the design target is now 1.77 dB on the extracted cell. gelric predicted 74.08 dB at ss_hot and 3.135 V and 75.50 dB at tt, 0.31 dB and 0.24 dB above the extracted figures.
 
 The bench also voids a run whose Tian loop gain at 1 Hz is under 20 dB or has a real part that is not positive, which a dead OTA or exchanged outputs would give. Its picks of the least gain and the least margin are held by ``tests/test_ota_ac.py`` on a behavioural stand-in of the OTA, whose weak point lies first at -1.6 V and then at +1.6 V, and whose two-pole phase margin the test works out exactly.
 
-The gain at 0 V output agrees with the slope of an open-loop DC transfer of the schematic netlist (``gelric.openloop``) within 0.005 dB at tt (79.768 dB and 79.763 dB at commit 95bc328), which the test ``tests/test_gain.py`` holds to 0.5 dB.
+The gain at 0 V output agrees with the slope of an open-loop DC transfer of the schematic netlist (``gelric.openloop``) within 0.005 dB at tt (78.518 dB from that transfer and 78.52 dB from ``python3 -m gelric run ota_ac`` on the sizes of commit 98d309d, and 79.768 dB and 79.763 dB with the earlier sizes at commit 95bc328), which the test ``tests/test_gain.py`` holds to 0.5 dB.
 
 Crossings
 ---------
@@ -330,4 +330,4 @@ The ss and fs crossings at 85 C and 3.135 V are not in the plan's list. They wer
 Fault
 -----
 
-``cascode_min_length`` (``tests/faults/cascode_min_length.patch``) sets M5a and M5b to 0.45 um and M9a and M9b to 0.40 um in the sizes file, and the fault's build writes the sizes into the schematic and rebuilds the netlist and the layout. The extracted OTA then keeps 71.29 dB (tt), 70.69 dB (ss_hot), 71.77 dB (ff_cold), 71.61 dB (sf_cold) and 70.82 dB (fs_hot) over the whole swing (fault run of the sign-off in ``.ci/run`` at commit 95bc328). The specification's row ``ota_gain`` (66 dB) alone does not catch the fault. The design target ``ota_gain_margin``, 72 dB at every corner (6 dB over the specification for mismatch and the supply range), does, and the fault names that row. At ff_cold the fault falls only 0.23 dB under the target. The design was not changed for this.
+``cascode_min_length`` (``tests/faults/cascode_min_length.patch``) sets M5a and M5b to 0.45 um and M9a and M9b to 0.40 um in the sizes file, and the fault's build writes the sizes into the schematic and rebuilds the netlist and the layout. The extracted OTA then keeps 71.62 dB (tt), 70.72 dB (ss_hot), 72.23 dB (ff_cold), 72.17 dB (sf_cold) and 70.74 dB (fs_hot) over the whole swing (fault run of the sign-off in ``.ci/run`` at commit af29665). gelric predicts 71.76, 70.92, 72.31, 72.24 and 70.95 dB for the same design, the ``[shortest_cascodes]`` rows of the sizes file. The specification's row ``ota_gain`` (66 dB) alone does not catch the fault. The design target ``ota_gain_margin``, 72 dB at every corner (6 dB over the specification for mismatch and the supply range), does at tt, ss_hot and fs_hot, and the fault names that row. At ff_cold and sf_cold the fault stays 0.23 dB and 0.17 dB above the target, so the catch rests on the hot corners and tt. The design was not changed for this.

@@ -1,4 +1,3 @@
-import json
 import math
 import re
 import tomllib
@@ -7,18 +6,11 @@ from pathlib import Path
 import pytest
 
 from gelric import sizes
+from shared import literal
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/lpf_ota.sizes.toml"
 ENTRIES = tomllib.loads((ROOT / "tests/cases/sizes_entries.toml").read_text())
-
-
-def literal(value):
-    if isinstance(value, bool):
-        return str(value).lower()
-    if isinstance(value, (int, float)):
-        return repr(value)
-    return json.dumps(value)
 
 
 def changed(row, folder):

@@ -1,4 +1,3 @@
-import json
 import math
 import re
 import tomllib
@@ -9,6 +8,7 @@ import pytest
 
 from gelric import check, corners, lookup, run, sizes, sizing, tables
 from gelric.topology import NMOS, OTA_DEVICES, PMOS
+from shared import literal
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -26,14 +26,6 @@ def in_root():
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
         yield
-
-
-def literal(value):
-    if isinstance(value, bool):
-        return str(value).lower()
-    if isinstance(value, (int, float)):
-        return repr(value)
-    return json.dumps(value)
 
 
 def toml_lines(table, prefix=""):

@@ -1,12 +1,11 @@
 import math
-import os
-import shutil
 import time
 from pathlib import Path
 
 import pytest
 
 from gelric import spice
+from shared import put_standin_first
 
 CASES = Path(__file__).resolve().parent / "cases"
 CLEAN = "Note: Simulation executed from .control section\ngain_db = 80.0"
@@ -15,13 +14,7 @@ CLEAN = "Note: Simulation executed from .control section\ngain_db = 80.0"
 @pytest.fixture
 def standin(tmp_path, monkeypatch):
     """Puts the stand-in ngspice first on PATH. Returns a setter of its output, exit code and run time."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    shutil.copy(CASES / "spice_standin_ngspice", script)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    assert shutil.which("ngspice") == str(script)
+    put_standin_first("spice_standin_ngspice", tmp_path / "bin", monkeypatch)
 
     def set_up(stdout="", stderr="", code=0, sleep=None):
         monkeypatch.setenv("STANDIN_STDOUT", stdout)

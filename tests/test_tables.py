@@ -1,7 +1,6 @@
 import io
 import json
 import math
-import os
 import re
 import shutil
 from pathlib import Path
@@ -11,6 +10,7 @@ import pytest
 
 from gelric import corners, lookup, spice, tables
 from gelric.topology import NMOS, PMOS
+from shared import put_standin_first
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -132,13 +132,7 @@ def folder_state(folder):
 @pytest.fixture
 def standin(tmp_path, monkeypatch):
     """Puts the table stand-in ngspice first on PATH. Returns a setter of its sweep files, deck title and exit code."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    shutil.copy(CASES / "tables_standin_ngspice", script)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    assert shutil.which("ngspice") == str(script)
+    put_standin_first("tables_standin_ngspice", tmp_path / "bin", monkeypatch)
 
     def set_up(sweeps=None, title="table", code=0):
         monkeypatch.setenv("STANDIN_SWEEPS", str(sweeps or ""))
