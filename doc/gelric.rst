@@ -110,7 +110,7 @@ The unity-gain frequency and phase margin are those of the same half circuit, wi
 Check against ngspice
 ---------------------
 
-``python3 -m gelric check baseline low_power fast`` sizes each point of ``design/lpf.toml``, writes its schematic, netlists it with xschem, runs ``ota_ac`` and an operating point at tt, and compares. Gain is compared in V/V, so 5 % is 0.42 dB. The run at commit 98d309d gave:
+``python3 -m gelric check baseline low_power fast`` sizes each point of ``design/lpf.toml``, writes its schematic, netlists it with xschem, runs ``ota_ac`` and an operating point at tt, and compares. Gain is compared in V/V, so 5 % is 0.42 dB. The runs at commits 98d309d and 1d5a5cd gave the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,11 @@ Check against ngspice
      - 20.46 / 20.33 (+0.6 %)
      - 77.54 / 77.61 (-0.1 %)
 
-The gain is predicted about 0.25 dB high at every point. The predicted phase margin is 1.6 degrees above the bench's (88.0 against 86.4 degrees at tt), so it is printed but not compared. At the ends of the swing the least gain of the baseline is predicted 0.23 dB high at tt (75.50 against 75.27 dB) and 0.31 dB high at ss_hot (74.24 against 73.93 dB), from ``python3 -m gelric run ota_ac`` on the netlist of the same sizes. The baseline's shortest-cascode prediction (70.92 dB at ss_hot, 72.31 dB at ff_cold) agrees with the extracted fault run of the sign-off at commit 98d309d (70.72 and 72.24 dB).
+The gain is predicted about 0.25 dB high at every point. The predicted phase margin is 1.6 degrees above the bench's (88.0 against 86.4 degrees at tt), so it is printed but not compared. At the ends of the swing the least gain of the baseline is predicted 0.23 dB high at tt (75.50 against 75.27 dB) and 0.31 dB high at ss_hot (74.24 against 73.93 dB), from ``python3 -m gelric run ota_ac`` on the netlist of the same sizes. The baseline's shortest-cascode prediction (70.92 dB at ss_hot, 72.31 dB at ff_cold) agrees with the extracted fault run of the sign-off in ``.ci/run`` at commit af29665 (70.72 and 72.23 dB).
+
+``tests/test_sizing.py`` holds the three points within 5 % (``test_prediction_meets_ngspice``), the committed sizes' prediction against the netlist that ``make netlist`` builds (``test_committed_prediction_meets_ngspice``), and the shortest-cascode gain against ``ota_ac`` at tt and ss_hot within 0.5 dB (71.76 against 71.63 dB and 70.92 against 70.73 dB on the schematic netlist).
+
+The fault ``tables_swapped`` (``tests/faults/tables_swapped.patch``) makes ``lookup.mos`` return the pmos table for the nmos and the other way round, and its command runs those prediction tests. With the tables swapped the three points cannot be sized, because the shortest pmos cascode of 0.40 um is not in the nmos table, and the tests report no prediction. The committed sizes predicted from the swapped tables come out 17 % high in gain and 36 % high in GBW at tt (79.91 dB and 23.09 MHz against 78.52 dB and 16.98 MHz), which the comparison reports.
 
 Table build time
 ----------------
