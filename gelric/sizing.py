@@ -20,8 +20,8 @@ BENCH = Path("benches/ota_ac.sp")
 MODEL = {device.name: device.model for device in OTA_DEVICES}
 SHORTEST = {NMOS: 0.45, PMOS: 0.40}
 NARROWEST = 0.3
-# a single finger narrower than this is read from a table of its own size
-NARROW = 4.0
+# a device whose fingers are narrower than this is read from a table of one finger of its own size
+NARROW = 7.0
 FIGURES = ("gain_db", "gain_mid_db", "gbw_mhz", "ugf_mhz", "pm_deg", "idd_ua")
 
 SECTIONS = {
@@ -163,8 +163,9 @@ class Circuit:
 
     def _device(self, name):
         size = self.sizes[name]
-        if size["ng"] == 1 and size["w"] < NARROW:
-            return lookup.device(MODEL[name], size["w"], size["l"], self.corner, Path(self.folder)), size["w"], size["l"]
+        finger = round(size["w"] / size["ng"], 4)
+        if finger < NARROW:
+            return lookup.device(MODEL[name], finger, size["l"], self.corner, Path(self.folder)), size["w"], size["l"]
         return self.tables[MODEL[name]], size["w"], size["l"]
 
     def current(self, name, vgs, vds, vsb=0.0):

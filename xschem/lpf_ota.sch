@@ -244,16 +244,16 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M5a
-w=10.82u
-l=0.8u
+w=14.44u
+l=1u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -100 0 1 {name=M5b
-w=10.82u
-l=0.8u
+w=14.44u
+l=1u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -276,17 +276,17 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=M9a
-w=40.5u
-l=0.8u
-ng=5
+w=51.42u
+l=1u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -260 0 1 {name=M9b
-w=40.5u
-l=0.8u
-ng=5
+w=51.42u
+l=1u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -324,15 +324,15 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 600 0 0 {name=MP2c
-w=5.77u
-l=0.8u
+w=7.32u
+l=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 460 0 0 {name=MP3
-w=1.92u
+w=1.87u
 l=5u
 ng=1
 m=1
@@ -348,15 +348,15 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 600 0 0 {name=MP4c
-w=5.77u
-l=0.8u
+w=7.32u
+l=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=MN4
-w=0.88u
+w=0.89u
 l=10u
 ng=1
 m=1
@@ -372,8 +372,8 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 600 0 0 {name=MP5c
-w=5.77u
-l=0.8u
+w=7.32u
+l=1u
 ng=1
 m=1
 model=sg13_hv_pmos
