@@ -76,9 +76,9 @@ A table is a numpy ``.npz`` file named ``DEVICE.CORNER.npz`` with a JSON header 
      - A/um
      - idb, the drain's current to the bulk (impact ionisation and junction)
 
-The PSP model reports cgg and cgd without overlap and cdd without junction, so the sums are stored. At the nominal bias of the design's NMOS cascodes the drain-to-bulk current is negligible, but with the output at 2.45 V the cascode below it draws about 1.3 nA from its drain, and the slope of that current (8.4 nS for a single M5b of the earlier sizes at VDS 2.02 V, in a one-device run) is a conductance from the output to vss that the cascode does not multiply. It took 1.2 dB off the predicted gain at +/-1.6 V at tt with the earlier sizes (77.71 against 76.50 dB, against 76.37 dB from ngspice) and takes 0.52 dB off the least gain of gelric's sizes at ss_hot, so the lookups give its slope as ``gdb``.
+The PSP model reports cgg and cgd without overlap and cdd without junction, so the sums are stored. At the nominal bias of the design's NMOS cascodes the drain-to-bulk current is negligible, but with the output at 2.45 V the cascode below it draws about 1.3 nA from its drain, and the slope of that current (8.4 nS for a single M5b of the earlier sizes at VDS 2.02 V, in a one-device run) is a conductance from the output to vss that the cascode does not multiply. It took 1.2 dB off the predicted gain at +/-1.6 V at tt with the earlier sizes (77.71 against 76.50 dB, against 76.37 dB from ngspice) and 0.52 dB off the least gain of gelric's 0.8 um design at ss_hot (design review, commit c078f55), so the lookups give its slope as ``gdb``.
 
-A device with one finger narrower than 4 um is read from a table of its own width and length, built by the same sweep on first use and kept in ``build/tables/devices``, which a new build of the tables clears. At 1.6 um and 2 um length the kit's nmos runs 2 % above the 10 um table at the same bias, and at 0.6 um and 6 um length 11 % below it (one-device runs at tt), which put the cascode bias vbnc 33 mV low in the first predictions.
+A device whose fingers are narrower than 7 um is read from a table of one finger of its own width and length, per micron like the others, built by the same sweep on first use and kept in ``build/tables/devices``, which a new build of the tables clears. At 1.6 um and 2 um length the kit's nmos runs 2 % above the 10 um table at the same bias, and at 0.6 um and 6 um length 11 % below it (one-device runs at tt), which put the cascode bias vbnc 33 mV low in the first predictions. Fingers of 5.4 to 5.9 um in the folding sinks and NMOS cascodes still gave gm/gds 1.4 to 2 % above ngspice, and the gain 3 % high, until the limit was raised from 4 um to 7 um.
 
 Lookups
 -------
@@ -110,7 +110,7 @@ The unity-gain frequency and phase margin are those of the same half circuit, wi
 Check against ngspice
 ---------------------
 
-``python3 -m gelric check baseline low_power fast`` sizes each point of ``design/lpf.toml``, writes its schematic, netlists it with xschem, runs ``ota_ac`` and an operating point at tt, and compares. Gain is compared in V/V, so 5 % is 0.42 dB. The runs at commits 98d309d and 1d5a5cd gave the same figures:
+``python3 -m gelric check baseline low_power fast`` sizes each point of ``design/lpf.toml``, writes its schematic, netlists it with xschem, runs ``ota_ac`` and an operating point at tt, and compares. Gain is compared in V/V, so 5 % is 0.42 dB. The run at commit dfa33a8 gave:
 
 .. list-table::
    :header-rows: 1
@@ -122,25 +122,25 @@ Check against ngspice
      - vdd current (uA)
    * - low_power
      - 8 V/us, 30 ns
-     - 80.38 / 80.10 (+3.2 %)
-     - 10.73 / 10.70 (+0.3 %)
-     - 41.15 / 41.23 (-0.2 %)
+     - 80.10 / 80.10 (-0.04 %)
+     - 10.75 / 10.70 (+0.4 %)
+     - 41.20 / 41.23 (-0.06 %)
    * - baseline
      - 15.6 V/us, 18.6 ns
-     - 78.78 / 78.52 (+3.0 %)
-     - 17.07 / 16.98 (+0.5 %)
-     - 70.31 / 69.96 (+0.5 %)
+     - 80.83 / 80.78 (+0.6 %)
+     - 16.93 / 16.94 (-0.06 %)
+     - 69.90 / 69.96 (-0.08 %)
    * - fast
      - 17.5 V/us, 14 ns
-     - 80.20 / 79.99 (+2.5 %)
+     - 79.99 / 79.99 (-0.03 %)
      - 20.46 / 20.33 (+0.6 %)
-     - 77.54 / 77.61 (-0.1 %)
+     - 77.56 / 77.61 (-0.06 %)
 
-The gain is predicted about 0.25 dB high at every point. The predicted phase margin is 1.6 degrees above the bench's (88.0 against 86.4 degrees at tt), so it is printed but not compared. At the ends of the swing the least gain of the baseline is predicted 0.23 dB high at tt (75.50 against 75.27 dB) and 0.31 dB high at ss_hot (74.24 against 73.93 dB), from ``python3 -m gelric run ota_ac`` on the netlist of the same sizes. The baseline's shortest-cascode prediction (70.92 dB at ss_hot, 72.31 dB at ff_cold) agrees with the extracted fault run of the sign-off in ``.ci/run`` at commit af29665 (70.72 and 72.23 dB).
+With every device read from the 10 um tables (commit 98d309d, the same targets) the gain came out 2.5 to 3.2 % high at the three points, and the GBW and current within 0.7 %. The predicted phase margin is 1.7 degrees above the bench's (87.7 against 86.0 degrees at tt), so it is printed but not compared. At the ends of the swing the least gain of the baseline is predicted 0.03 dB high at tt (77.20 against 77.17 dB) and 0.11 dB high at ss_hot (76.07 against 75.96 dB), from ``python3 -m gelric run ota_ac`` on the netlist of the same sizes. The baseline's shortest-cascode prediction (71.11 dB at ss_hot, 72.37 dB at ff_cold) agrees with the extracted fault run of ``signoff run signoff/lpf.toml`` at commit dfa33a8 (71.12 and 72.44 dB).
 
-``tests/test_sizing.py`` holds the three points within 5 % (``test_prediction_meets_ngspice``), the committed sizes' prediction against the netlist that ``make netlist`` builds (``test_committed_prediction_meets_ngspice``), and the shortest-cascode gain against ``ota_ac`` at tt and ss_hot within 0.5 dB (71.76 against 71.63 dB and 70.92 against 70.73 dB on the schematic netlist).
+``tests/test_sizing.py`` holds the three points within 5 % (``test_prediction_meets_ngspice``), the committed sizes' prediction against the netlist that ``make netlist`` builds (``test_committed_prediction_meets_ngspice``), and the shortest-cascode gain against ``ota_ac`` at tt and ss_hot within 0.5 dB (71.89 against 71.93 dB and 71.11 against 71.13 dB on the schematic netlist at commit dfa33a8).
 
-The fault ``tables_swapped`` (``tests/faults/tables_swapped.patch``) makes ``lookup.mos`` return the pmos table for the nmos and the other way round, and its command runs those prediction tests. With the tables swapped the three points cannot be sized, because the shortest pmos cascode of 0.40 um is not in the nmos table, and the tests report no prediction. The committed sizes predicted from the swapped tables come out 17 % high in gain and 36 % high in GBW at tt (79.91 dB and 23.09 MHz against 78.52 dB and 16.98 MHz), which the comparison reports.
+The fault ``tables_swapped`` (``tests/faults/tables_swapped.patch``) makes ``lookup.mos`` return the pmos table for the nmos and the other way round, and its command runs those prediction tests. With the tables swapped the three points cannot be sized, because the shortest pmos cascode of 0.40 um is not in the nmos table, and the tests report no prediction. The committed sizes predicted from the swapped tables come out far off at tt (51.04 dB, 13.02 MHz and 287 uA against 80.78 dB, 16.94 MHz and 69.96 uA), which the comparison reports.
 
 Table build time
 ----------------
