@@ -210,4 +210,4 @@ After gelric sized ``lpf_ota`` (cascodes at 0.8 um instead of the plan's 1 um, t
 
 Checked and holding, in the reviewer's runs: the extracted least gain over the swing is 75.26, 73.91, 75.81, 75.99 and 74.12 dB at the five corners, 73.77 dB at ss_hot and 3.135 V, and at least 73.77 dB at the nine crossings, with at least 85.5 deg of phase margin. With the kit's mismatch models (40 fixed seeds) the worst sample at ss_hot and 3.135 V gives 73.10 dB, and 72.95 dB with the bench's common-mode loop gain set to 1, the DC gain of the real switched-capacitor loop. The prediction of the least gain was 0.31 dB optimistic there, so the 2 dB guard holds both. vbnc raised by 50 mV gives 73.28 dB and by 100 mV 72.06 dB, against a one-sigma threshold spread of 2.4 mV for MN4. MN4 and MP3 read from their own tables agree with ngspice at their bias within 0.01 %, where the 10 um table was 13 % off in MN4's current. Two runs of ``gelric size``, one from an empty cache of device tables, give identical files. Sensitivities outside the specification: an output common mode 50 mV low gives 72.34 dB, and ibias 20 % high gives 71.78 dB at ss_hot and 3.135 V, under the 72 dB target. The plan gives no tolerance for the reference current. Not checked: settling, noise, the extracted fault run and mismatch at other corners. The cache of device tables was not cleared when the tables were built again; a build now clears it (``test_cap_build_at_tt_meets_the_kit_terms``).
 
-The review's figures are of the 0.8 um design. After it, the devices with fingers under 7 um were read from tables of their own size, which brought the predictions within 0.7 % of ngspice and moved gelric's choice to 1 um cascodes (commit dfa33a8). The extracted least gain is then 75.81 dB at ss_hot and 3.135 V, and the mismatch, bias-shift and ibias runs above were not repeated on it.
+The review's figures are of the 0.8 um design. After it, the devices with fingers under 7 um were read from tables of their own size, which brought the predictions within 0.7 % of ngspice and moved gelric's choice to 1 um cascodes (commit dfa33a8). The extracted least gain is then 75.81 dB at ss_hot and 3.135 V. On that extracted netlist at ss_hot and 3.135 V, 40 fixed-seed mismatch samples with the bench's common-mode loop gain set to 1 gave 74.12 dB at the worst (mean 75.64 dB, sigma 0.45 dB), and ibias 10 % and 20 % high gave 74.91 dB and 73.69 dB, all above the 72 dB target (``ota_ac`` with the kit's mismatch sections and ``.option seed=1`` to ``40``, run once outside the repository at commit 20f331a). The vbnc and vbpc shifts were not repeated.
