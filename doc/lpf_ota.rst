@@ -143,7 +143,7 @@ The vdd current is 70.0 uA at tt with the 2 uA reference: 29.7 uA in the tail, 2
 Layout
 ------
 
-``make layout`` runs ``layout/lpf_ota.tcl`` in Magic and writes ``build/lpf_ota.gds``. The generator draws every device itself from the sizes file, so a change of size needs no edit of the script. ``python3 layout/sweep.py`` builds the cell at other sizes and runs DRC and LVS on each. At commit 95bc328 every set passed: every width halved, every width doubled, the cascodes of the fault at minimum length and 80 random sets of finger widths and lengths (``--random 20 --seed 7`` and ``--random 60 --seed 11``). With gelric's earlier sizes of 0.8 um cascodes, at commit c078f55, the design, the halved, doubled and fault sets and 10 random sets (``--random 10 --seed 7``) passed. The sweep has not been run on the sizes of commit dfa33a8, whose layout passes DRC and LVS in the sign-off. The random sets keep one finger size within each matched group, because the generator requires it.
+``make layout`` runs ``layout/lpf_ota.tcl`` in Magic and writes ``build/lpf_ota.gds``. The generator draws every device itself from the sizes file, so a change of size needs no edit of the script. ``python3 layout/sweep.py`` builds the cell at other sizes and runs DRC and LVS on each. At commit 95bc328 every set passed: every width halved, every width doubled, the cascodes of the fault at minimum length and 80 random sets of finger widths and lengths (``--random 20 --seed 7`` and ``--random 60 --seed 11``). With gelric's earlier sizes of 0.8 um cascodes, at commit c078f55, the design, the halved, doubled and fault sets and 10 random sets (``--random 10 --seed 7``) passed. With the sizes and generator of commit dfa33a8 the same 14 sets passed again. The random sets keep one finger size within each matched group, because the generator requires it.
 
 The cell is drawn about a vertical axis at x = 0, and every a device has its b device mirrored about it. The PMOS devices sit in one n-well with an n-tap ring tied to vdd, in two rows. The upper row holds the current sources on vbp. M7a, M7b and M0 share one diffusion in the order dummy, M7a, M7b, M0, M7b, M7a, dummy (two-finger units), so the two PMOS sources and the tail share one centroid at the axis, with MP4 and MP5 to the left and MP2 to the right. Under it the cascodes on vbpc are MP5c, MP4c, M9a, M0c, MP3, M9b and MP2c, with the power-down PMOS devices between M9a and M0c. The input pair has its own n-well and n-tap ring tied to the tail. It is one row of two-finger units whose mirror image exchanges the a and b units, so that inp and inn route as mirror images. With an odd number of units a side (ten fingers) the ABBA order does that, and the two centroids sit 0.2 of a unit apart. The sizing gives twelve fingers a side, six units, for which ABBA is symmetric instead. A build with it at commit 98d309d loaded inp 1.03 fF more than inn and fa 0.82 fF more than fb (``python3 -m gelric nets`` on the extracted cell). For an even number of units a side the generator therefore picks a or b from each pair of mirrored places so that both centroids fall on the axis, which gives b a b a a a b b b a b a for six units. The NMOS devices sit in a p-tap ring tied to vss. Their upper row holds the power-down switches, M5a, MN4 and M5b. The lower row holds MB2, MB1 and MN5 on the left and MB3 beyond M5b on the right, with the folding sinks between them. The sinks are interdigitated on one diffusion centred under the pair, in ABBA units of two fingers whose two centroids coincide. An outer p-tap ring tied to vss surrounds the cell, and its outline is centred on the axis.
 
