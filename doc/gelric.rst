@@ -138,7 +138,7 @@ Check against ngspice
 
 With every device read from the 10 um tables (commit 98d309d, the same targets) the gain came out 2.5 to 3.2 % high at the three points, and the GBW and current within 0.7 %. The predicted phase margin is 1.7 degrees above the bench's (87.7 against 86.0 degrees at tt), so it is printed but not compared. At the ends of the swing the least gain of the baseline is predicted 0.03 dB high at tt (77.20 against 77.17 dB) and 0.11 dB high at ss_hot (76.07 against 75.96 dB), from ``python3 -m gelric run ota_ac`` on the netlist of the same sizes. The baseline's shortest-cascode prediction (71.11 dB at ss_hot, 72.37 dB at ff_cold) agrees with the extracted fault run of ``signoff run signoff/lpf.toml`` at commit dfa33a8 (71.12 and 72.44 dB).
 
-``tests/test_sizing.py`` holds the three points within 5 % (``test_prediction_meets_ngspice``), the committed sizes' prediction against the netlist that ``make netlist`` builds (``test_committed_prediction_meets_ngspice``), and the shortest-cascode gain against ``ota_ac`` at tt and ss_hot within 0.5 dB (71.89 against 71.93 dB and 71.11 against 71.13 dB on the schematic netlist at commit dfa33a8).
+``tests/test_sizing.py`` holds the three points within 5 % (``test_prediction_meets_ngspice``), the committed sizes' prediction against the netlist that ``make netlist`` builds within 5 % and within 1.5 %, the second holding the tables of the narrow devices' own size (``test_committed_prediction_meets_ngspice``), and the shortest-cascode gain against ``ota_ac`` at tt and ss_hot within 0.5 dB (71.89 against 71.93 dB and 71.11 against 71.13 dB on the schematic netlist at commit dfa33a8).
 
 The fault ``tables_swapped`` (``tests/faults/tables_swapped.patch``) makes ``lookup.mos`` return the pmos table for the nmos and the other way round, and its command runs those prediction tests. With the tables swapped the three points cannot be sized, because the shortest pmos cascode of 0.40 um is not in the nmos table, and the tests report no prediction. The committed sizes predicted from the swapped tables come out far off at tt (51.04 dB, 13.02 MHz and 287 uA against 80.78 dB, 16.94 MHz and 69.96 uA), which the comparison reports.
 

@@ -335,8 +335,9 @@ def test_prediction_meets_ngspice(checked, name):
                                     f"{check.table(rows)}")
 
 
-def test_committed_prediction_meets_ngspice(tmp_path):
-    """The committed sizes predicted from the tables, against the netlist that make netlist built of them."""
+@pytest.fixture(scope="module")
+def committed(tmp_path_factory):
+    """The committed sizes predicted from the tables at tt, and the same from ngspice on the netlist of make netlist."""
     require_tables()
     netlist = ROOT / "build" / "lpf_ota.spice"
     assert netlist.is_file(), f"no {netlist}; make netlist builds it"
@@ -346,10 +347,16 @@ def test_committed_prediction_meets_ngspice(tmp_path):
         predicted = sizing.predict(design, "tt", targets.vdd, targets, TABLES)[0]
     except (sizing.SizingError, lookup.LookupError, tables.TableError) as error:
         pytest.fail(f"sizing prediction off for the committed sizes: no prediction: {error}")
-    rows = check.compare(predicted, check.simulate(netlist.read_text(), corners.load()["tt"], tmp_path))
+    return predicted, check.simulate(netlist.read_text(), corners.load()["tt"], tmp_path_factory.mktemp("committed"))
+
+
+# 5 % is the bar of the check; the tables of the narrow devices' own size bring it under 1.5 %
+@pytest.mark.parametrize("tolerance", [check.TOLERANCE, 0.015])
+def test_committed_prediction_meets_ngspice(committed, tolerance):
+    rows = check.compare(*committed, tolerance=tolerance)
     print(f"committed sizes at tt\n{check.table(rows)}")
-    assert not check.misses(rows), (f"sizing prediction off for the committed sizes: {'; '.join(check.misses(rows))}\n"
-                                    f"{check.table(rows)}")
+    assert not check.misses(rows), (f"sizing prediction off for the committed sizes by more than {100 * tolerance:g} %: "
+                                    f"{'; '.join(check.misses(rows))}\n{check.table(rows)}")
 
 
 def sizes_text(sizes):
