@@ -5,12 +5,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import corners, run, schematic, sizes, sizing, spice
+from . import corners, oppoint, run, schematic, sizes, sizing, spice
 
 TOLERANCE = 0.05
 # gain is compared in V/V, so 5 % is 0.42 dB
 COMPARED = ("gain_mid_db", "gbw_mhz", "idd_ua")
 ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "ota_ac.sp"
 
 
 class CheckError(ValueError):
@@ -44,29 +45,13 @@ def misses(rows):
             for figure, guess, found, error, within in rows if not within]
 
 
-SUPPLY = """supply: vdd current of lpf_ota at the nominal output
-vdd vdd 0 {vdd}
-vss vss 0 0
-vcm vcm 0 1.65
-vpd pd 0 0
-ib vdd ibias 2u
-vic ic 0 1.2
-xdut vdd vss ic ic outp outn cmfb vbcm ibias pd lpf_ota
-bcm cmfb 0 v = v(vbcm) + 2*((v(outp) + v(outn))/2 - v(vcm))
-.control
-op
-let idd_ua = -1e6*i(vdd)
-print idd_ua
-.endc
-.end
-"""
-
-
 def simulate(netlist_text, corner, folder):
     """ota_ac's figures and the vdd current with the reference, on one netlist at one corner."""
     folder = Path(folder)
     figures = run.one("ota_ac", netlist_text, corner, folder / "ota_ac")
-    text = spice.bench_text(SUPPLY, netlist_text, corner, folder / "supply")
+    # the ota_ac circuit at 0 V output, whose vdd source also feeds the reference
+    deck = oppoint.circuit(BENCH) + ".control\nop\nlet idd_ua = -1e6*i(vdd)\nprint idd_ua\n.endc\n.end\n"
+    text = spice.bench_text(deck, netlist_text, corner, folder / "supply")
     figures |= spice.values(text)
     return figures
 

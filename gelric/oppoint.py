@@ -11,10 +11,13 @@ from .topology import NMOS, OTA_DEVICES
 QUANTITIES = ("ids", "gm", "gds", "vds", "vgs", "vth", "vdss")
 
 
+def circuit(bench_path):
+    """The bench's deck up to its control block, at its own parameters (vod = 0 for ota_ac)."""
+    return re.split(r"(?im)^\.control\b", Path(bench_path).read_text())[0]
+
+
 def deck(bench_path, instance="xdut", parameters=None):
     """The bench's circuit at vod = 0 with a control block that prints each device's quantities."""
-    text = Path(bench_path).read_text()
-    circuit = re.split(r"(?im)^\.control\b", text)[0]
     # the last .param of a name wins, so these override the bench's own
     lines = [f".param {name}={value}" for name, value in (parameters or {}).items()]
     lines += [".control", "op"]
@@ -22,7 +25,7 @@ def deck(bench_path, instance="xdut", parameters=None):
         name = f"n.{instance}.x{device.name.lower()}.n{device.model}"
         for quantity in QUANTITIES:
             lines.append(f"print @{name}[{quantity}]")
-    return circuit + "\n".join(lines + [".endc", ".end"]) + "\n"
+    return circuit(bench_path) + "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def table(cells_text, corner, folder, bench_path="benches/ota_ac.sp", parameters=None):

@@ -9,6 +9,7 @@ import re
 import tomllib
 from pathlib import Path
 
+import numpy as np
 from scipy import optimize
 
 from . import corners, lookup, spice, tables
@@ -281,17 +282,10 @@ def transimpedance(devices, frequency=0.0, load=0.0):
     g9 = m9["gm"] + m9["gmb"] + m9["gds"]
     fold_bulk = m3["gdb"] + m1["gdb"]
     out_bulk = m5["gdb"] + m9["gdb"]
-    a = [[m3["gds"] + m1["gds"] + fold_bulk + g5 + s * fold_cap, -m5["gds"], 0],
-         [-g5, m5["gds"] + m9["gds"] + out_bulk + s * out_cap, -g9],
-         [0, -m9["gds"], g9 + m7["gds"] + s * p_cap]]
-    # cramer's rule for the output node
-    def det(m):
-        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
-                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
-    b = [row[:] for row in a]
-    for row, value in zip(b, (1, 0, 0)):
-        row[1] = value
-    return det(b) / det(a)
+    admittance = np.array([[m3["gds"] + m1["gds"] + fold_bulk + g5 + s * fold_cap, -m5["gds"], 0],
+                           [-g5, m5["gds"] + m9["gds"] + out_bulk + s * out_cap, -g9],
+                           [0, -m9["gds"], g9 + m7["gds"] + s * p_cap]], dtype=complex)
+    return complex(np.linalg.solve(admittance, [1, 0, 0])[1])
 
 
 def differential_gain(halves):
