@@ -8,18 +8,22 @@ BUILD_DIR ?= build
 .PHONY: schematic netlist tables sizes rebuilt layout views design test signoff
 
 # only the device sizes of the drawn sheet are rewritten, in place
+CELLS := lpf_ota lpf_cmfb
+
 schematic:
 	$(PYTHON) -m gelric write --template $(XSCHEM_DIR)/lpf_ota.sch --folder $(XSCHEM_DIR)
+	$(PYTHON) -m gelric write --sizes design/lpf_cmfb.sizes.toml --template $(XSCHEM_DIR)/lpf_cmfb.sch \
+	  --folder $(XSCHEM_DIR)
 
-netlist: $(BUILD_DIR)/lpf_ota.spice
+netlist: $(CELLS:%=$(BUILD_DIR)/%.spice)
 
 # xschem can exit 1 with no netlist where HOME has no .xschem; undo in memory lets runs overlap.
 # xschem exits 0 on a missing symbol, so the netlist is checked before it replaces the old one.
-$(BUILD_DIR)/lpf_ota.spice: $(XSCHEM_DIR)/lpf_ota.sch $(XSCHEM_DIR)/lpf_ota.sym
+$(BUILD_DIR)/%.spice: $(XSCHEM_DIR)/%.sch $(XSCHEM_DIR)/%.sym
 	mkdir -p $(BUILD_DIR) "$$HOME/.xschem"
 	PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD_DIR) -N lpf_ota.spice.tmp $(XSCHEM_DIR)/lpf_ota.sch
-	grep -q '^\.subckt lpf_ota ' $@.tmp
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD_DIR) -N $*.spice.tmp $(XSCHEM_DIR)/$*.sch
+	grep -q '^\.subckt $* ' $@.tmp
 	! grep -E 'IS MISSING|^\.(include|lib|end)( |$$)' $@.tmp
 	mv $@.tmp $@
 
@@ -33,9 +37,12 @@ sizes: tables
 	$(PYTHON) -m gelric size
 
 rebuilt: tables
-	$(PYTHON) -m gelric size --out $(BUILD_DIR)/design/lpf_ota.sizes.toml
-	$(PYTHON) -m gelric write --sizes $(BUILD_DIR)/design/lpf_ota.sizes.toml --template $(XSCHEM_DIR)/lpf_ota.sch \
-	  --folder $(BUILD_DIR)/xschem
+	$(PYTHON) -m gelric size --out $(BUILD_DIR)/design/lpf_ota.sizes.toml \
+	  --cmfb-out $(BUILD_DIR)/design/lpf_cmfb.sizes.toml
+	for cell in $(CELLS); do \
+	  $(PYTHON) -m gelric write --sizes $(BUILD_DIR)/design/$$cell.sizes.toml --template $(XSCHEM_DIR)/$$cell.sch \
+	    --folder $(BUILD_DIR)/xschem || exit 1; \
+	done
 
 layout:
 	$(MAKE) -f layout/Makefile
@@ -43,8 +50,11 @@ layout:
 views: netlist layout rebuilt
 
 design: tables netlist
-	$(PYTHON) -m gelric size --out $(BUILD_DIR)/design/lpf_ota.sizes.toml
+	$(PYTHON) -m gelric size --out $(BUILD_DIR)/design/lpf_ota.sizes.toml \
+	  --cmfb-out $(BUILD_DIR)/design/lpf_cmfb.sizes.toml
 	$(PYTHON) -m gelric run ota_ac
+	$(PYTHON) -m gelric run settle
+	$(PYTHON) -m gelric run startup
 
 test: netlist tables
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 gelric
 ======
 
-gelric is the Python package that sizes ``lpf_ota`` from gm/ID tables of the kit, writes its schematic, and runs the benches in batch ngspice. Every simulation runs in its own folder with a copy of the kit's ``.spiceinit``, one ngspice thread and reltol = 1e-4, and any error line or non-zero exit of ngspice is an error of the command.
+gelric is the Python package that sizes ``lpf_ota`` and ``lpf_cmfb`` from gm/ID and capacitor tables of the kit, writes their schematics, and runs the benches in batch ngspice. Every simulation runs in its own folder with a copy of the kit's ``.spiceinit``, one ngspice thread and reltol = 1e-4, and any error line or non-zero exit of ngspice is an error of the command.
 
 Commands
 --------
@@ -17,16 +17,16 @@ Commands
      - ``build/tables``, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and the cap_cmim tables at every corner
    * - ``python3 -m gelric size``
      - ``design/lpf.toml``, ``build/tables``
-     - ``design/lpf_ota.sizes.toml`` (``--out`` elsewhere, ``--point`` another sizing point)
+     - ``design/lpf_ota.sizes.toml`` (``--out`` elsewhere, ``--point`` another sizing point) and ``design/lpf_cmfb.sizes.toml`` (``--cmfb-out``)
    * - ``python3 -m gelric check POINT ...``
      - ``design/lpf.toml``, ``build/tables``
      - the sized point's schematic, netlist and runs under ``build/check/POINT``; exits non-zero when a prediction is more than 5 % off
-   * - ``python3 -m gelric write``
-     - ``design/lpf_ota.sizes.toml``, the drawn ``xschem/lpf_ota.sch``
-     - the w, l and ng of every device in the sheet, nothing else
-   * - ``python3 -m gelric run ota_ac``
-     - ``build/lpf_ota.spice``
-     - the bench's figures at the five corners (``--corner`` for crossings)
+   * - ``python3 -m gelric write --sizes FILE``
+     - a sizes file, the drawn ``xschem/CELL.sch`` of the cell it names
+     - the w, l and ng of every transistor and the w, l and m of every capacitor in the sheet, nothing else
+   * - ``python3 -m gelric run BENCH``
+     - ``build/lpf_ota.spice`` and ``build/lpf_cmfb.spice`` (``--netlist`` for others, such as the extracted ones)
+     - the figures of ``ota_ac``, ``settle`` or ``startup`` at the five corners (``--corner`` for crossings), with the records measured as the sign-off's post step does
    * - ``python3 -m gelric op``
      - ``build/lpf_ota.spice``
      - the operating point of every OTA device
@@ -34,7 +34,7 @@ Commands
      - an extracted netlist
      - the wiring capacitance of the nets
 
-``make tables``, ``make sizes`` and ``make schematic`` run the first, second and fourth commands. In CI, ``make views`` sizes the OTA again into ``build/design/lpf_ota.sizes.toml`` and writes ``build/xschem/lpf_ota.sch`` from it, and the sign-off's rebuilt check holds both to the committed files.
+``make tables``, ``make sizes`` and ``make schematic`` run the first, second and fourth commands. In CI, ``make views`` sizes both cells again into ``build/design`` and writes their sheets into ``build/xschem``, and the sign-off's rebuilt check holds all four files to the committed ones.
 
 Tables
 ------
@@ -106,6 +106,11 @@ gelric solves the OTA's DC operating point from the tables: the reference diode,
 The DC gain comes from the small-signal half circuit (folding node, output, cascode source) with each device's gm, gmb, gds and drain-to-bulk conductance. The common-mode loop of the benches holds the output common mode, so with halves of transimpedance Za and Zb the differential gain is 2 gm1 Za Zb / (Za + Zb), which the weaker half sets at the ends of the swing. The gain is predicted at the five outputs of ``ota_ac`` (-1.6 to +1.6 V differential), and the least is ``gain_db``.
 
 The unity-gain frequency and phase margin are those of the same half circuit, with its node capacitances, in the ``ota_ac`` network read from the bench's own values: C1 + C3 back to an input node that holds C2 and the pair's gate capacitance, and the 0.5 pF load. The gain-bandwidth product is the unity frequency times the OTA's gain there, as the bench reads it. The vdd current is the sum of the tail, the two source branches, the four PMOS bias branches and the 2 uA reference.
+
+Common-mode feedback
+--------------------
+
+``gelric.cmfb`` sizes ``lpf_cmfb`` from the ``[cmfb]`` targets in ``design/lpf.toml`` and the OTA it serves. The capacitance on ``cmfb`` is the gate capacitance of both folding sinks at the OTA's nominal operating point plus the drain of the power-down switch, read from the tables at tt. The sense capacitors Cs get the fewest units (an even count, so that each half splits about the array's centre) for which 2 Cs / (2 Cs + Cgate) reaches the target share, and the refresh capacitors Cr the even count that puts Cs / (Cs + Cr), the common-mode error left after one period, nearest its target. The units are cap_cmim of the given side at the typical capacitor corner. The switches are of the sizes given, and one ngspice operating point per corner gives the resistance of each transmission gate at vcm and over the output swing and of the NMOS switches at vbcm, near zero drain-source voltage. The sizing fails when any of them charges Cr with a time constant over the target. The sizes file notes what the sizing found at tt (``[notes]``).
 
 Check against ngspice
 ---------------------

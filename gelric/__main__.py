@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import check, corners, extracted, lookup, oppoint, run, schematic, sizes, sizing, spice, tables
+from . import check, cmfb, corners, extracted, lookup, oppoint, run, schematic, settle, sizes, sizing, spice, tables
 
 
 def write(arguments):
@@ -37,6 +37,15 @@ def size(arguments):
     table = pd.DataFrame(result["predictions"]).T
     table["shortest_gain_db"] = pd.Series({row: figures["gain_db"] for row, figures in result["shortest"].items()})
     print(table.to_string(float_format=lambda value: f"{value:.2f}"))
+
+    feedback = cmfb.size(result["sizes"], targets, cmfb.load_targets(arguments.targets), arguments.tables)
+    path = Path(arguments.cmfb_out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cmfb.text(feedback, arguments.targets))
+    units = {name: size["units"] for name, size in feedback["sizes"].items() if "units" in size}
+    notes = feedback["notes"]
+    print(f"{path}: Cs {units['CSp']} and Cr {units['CRp']} units against {notes['gate_ff']:.1f} fF on cmfb, "
+          f"division {notes['division']:.3f}, {notes['refresh']:.3f} of the error left a period")
 
 
 def check_point(arguments):
@@ -81,11 +90,13 @@ def main():
     command.add_argument("--workers", type=int, help="ngspice runs at once (default: every core)")
     command.set_defaults(run=build_tables)
 
-    command = commands.add_parser("size", help="size lpf_ota from the targets and the tables, with predictions at every corner")
+    command = commands.add_parser("size", help="size lpf_ota and lpf_cmfb from the targets and the tables, "
+                                  "with the OTA's predictions at every corner")
     command.add_argument("--targets", default=str(sizing.TARGETS))
     command.add_argument("--point", default="baseline", help="a sizing point of the targets file")
     command.add_argument("--tables", default=str(tables.FOLDER))
     command.add_argument("--out", default=str(sizing.SIZES))
+    command.add_argument("--cmfb-out", default=str(cmfb.SIZES), help="where the sizes of lpf_cmfb are written")
     command.set_defaults(run=size)
 
     command = commands.add_parser("check", help="size sizing points and compare their predictions with ngspice")
@@ -95,15 +106,17 @@ def main():
     command.add_argument("--out", default="build")
     command.set_defaults(run=check_point)
 
-    command = commands.add_parser("write", help="write the device sizes into the drawn xschem schematic of lpf_ota")
+    command = commands.add_parser("write", help="write the device sizes into a drawn xschem schematic (the cell "
+                                  "that the sizes file names)")
     command.add_argument("--sizes", default="design/lpf_ota.sizes.toml")
-    command.add_argument("--template", default=schematic.TEMPLATE, help="the drawn schematic to take everything else from")
-    command.add_argument("--folder", default="xschem", help="where lpf_ota.sch is written")
+    command.add_argument("--template", help="the drawn schematic to take everything else from (default xschem/CELL.sch)")
+    command.add_argument("--folder", default="xschem", help="where CELL.sch is written")
     command.set_defaults(run=write)
 
     command = commands.add_parser("run", help="run a bench on the schematic netlist across the corners")
     command.add_argument("bench", choices=run.BENCHES)
-    command.add_argument("--netlist", default="build/lpf_ota.spice")
+    command.add_argument("--netlist", nargs="+", default=["build/lpf_ota.spice", "build/lpf_cmfb.spice"],
+                         help="the netlists of the cells the bench holds")
     command.add_argument("--corner", action="append", help="one corner or crossing; repeat for more (default: the five corners)")
     command.add_argument("--out", default="build/run")
     command.set_defaults(run=run_bench)
@@ -125,8 +138,8 @@ def main():
     arguments = parser.parse_args()
     try:
         arguments.run(arguments)
-    except (sizes.SizesError, spice.SimulationError, extracted.ExtractedError, tables.TableError,
-            sizing.SizingError, lookup.LookupError, check.CheckError, ValueError,
+    except (sizes.SizesError, spice.SimulationError, settle.RecordError, extracted.ExtractedError, tables.TableError,
+            sizing.SizingError, lookup.LookupError, check.CheckError, cmfb.CmfbError, ValueError,
             OSError) as error:
         sys.exit(f"gelric: {error}")
 

@@ -63,9 +63,9 @@ def netlist(sizes_path, folder):
     sheets.mkdir(parents=True, exist_ok=True)
     schematic.write(sizes.load(sizes_path), sheets, source=str(sizes_path))
     shutil.copy(ROOT / "xschem" / "lpf_ota.sym", sheets / "lpf_ota.sym")
-    done = subprocess.run(["make", "-s", "-C", str(ROOT), "netlist", f"XSCHEM_DIR={sheets}",
-                           f"BUILD_DIR={folder / 'build'}"], capture_output=True, text=True)
     path = folder / "build" / "lpf_ota.spice"
+    done = subprocess.run(["make", "-s", "-C", str(ROOT), f"XSCHEM_DIR={sheets}", f"BUILD_DIR={folder / 'build'}",
+                           str(path)], capture_output=True, text=True)
     if done.returncode != 0 or not path.is_file():
         raise CheckError(f"no netlist of {sizes_path}: {done.stdout}{done.stderr}")
     return path

@@ -7,21 +7,31 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import corners, spice
+from . import corners, settle, spice, startup
 
-BENCHES = ("ota_ac",)
-FIGURES = {"ota_ac": ("gain_db", "gain_mid_db", "pm_deg", "ugf_mhz", "gbw_mhz")}
+BENCHES = ("ota_ac", "settle", "startup")
+FIGURES = {"ota_ac": ("gain_db", "gain_mid_db", "pm_deg", "ugf_mhz", "gbw_mhz"),
+           "settle": ("settle_ns", "step_v", "vocm_v"),
+           "startup": ("periods", "periods_vss", "periods_vdd", "deviation_vss_mv", "deviation_vdd_mv")}
+# the measurement that reads a bench's records, as the sign-off's post step runs it
+POST = {"settle": settle.measure_folder, "startup": startup.measure_folder}
 
 
 def one(bench, cells_text, corner, folder):
-    text = spice.bench(Path("benches") / f"{bench}.sp", cells_text, corner, Path(folder) / corner.name)
-    return {"corner": corner.name, **spice.values(text)}
+    folder = Path(folder) / corner.name
+    text = spice.bench(Path("benches") / f"{bench}.sp", cells_text, corner, folder)
+    figures = spice.values(text)
+    if bench in POST:
+        figures |= POST[bench](folder)
+    return {"corner": corner.name, **figures}
 
 
 def across_corners(bench, netlist, folder, chosen=None, workers=None):
+    """netlist: one path, or a list of paths whose cells the bench instantiates."""
     if bench not in BENCHES:
         raise ValueError(f"no bench {bench!r}; there are {', '.join(BENCHES)}")
-    cells_text = Path(netlist).read_text()
+    paths = [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
+    cells_text = "".join(Path(path).read_text() for path in paths)
     table = corners.load() | corners.CROSSINGS
     names = chosen or list(corners.load())
     if unknown := [name for name in names if name not in table]:

@@ -1,19 +1,21 @@
-"""The drawn xschem schematic of lpf_ota, whose device sizes gelric writes from the sizes file."""
+"""The drawn xschem schematics, whose device and capacitor sizes gelric writes from the sizes files."""
 
 import os
 import re
 from pathlib import Path
 
 from .sizes import SizesError
-from .topology import NMOS, OTA_DEVICES, PMOS
+from .topology import CAP, CELLS, NMOS, PMOS, Capacitor
 
 CELL = "lpf_ota"
 TEMPLATE = "xschem/lpf_ota.sch"
-SYMBOL_OF_MODEL = {NMOS: "sg13g2_pr/sg13_hv_nmos.sym", PMOS: "sg13g2_pr/sg13_hv_pmos.sym"}
+SYMBOL_OF_MODEL = {NMOS: "sg13g2_pr/sg13_hv_nmos.sym", PMOS: "sg13g2_pr/sg13_hv_pmos.sym",
+                   CAP: "sg13g2_pr/cap_cmim.sym"}
 SIZE_KEYS = ("w", "l", "ng")
+CAPACITOR_KEYS = ("w", "l", "m")
 
-# any transistor symbol, of the kit or of xschem's own library
-MOS_SYMBOL = re.compile(r"[np]mos[^/]*\.sym$")
+# any transistor or capacitor symbol, of the kit or of xschem's own library
+MOS_SYMBOL = re.compile(r"([np]mos[^/]*|cap[^/]*|capa[^/]*)\.sym$")
 INSTANCE = re.compile(r"C \{(?P<symbol>(?:[^\\}]|\\.)*)\}\s+(?:\S+\s+){4}\{(?P<attributes>(?:[^\\}]|\\.)*)\}\s*\Z",
                       re.DOTALL)
 
@@ -88,9 +90,9 @@ def _attributes(text, offset):
     return spans
 
 
-def _instances(text, template):
-    """Line, symbol and attribute spans of each instance that is an OTA device or uses a transistor symbol."""
-    names = {device.name for device in OTA_DEVICES}
+def _instances(text, template, cell):
+    """Line, symbol and attribute spans of each instance that is a part of the cell or uses a device symbol."""
+    names = {part.name for part in cell.parts}
     instances = []
     for start, end, tag in _records(text, template):
         if tag != "C":
@@ -107,39 +109,48 @@ def _instances(text, template):
 
 
 def sized_text(sizes, template=TEMPLATE, source="design/lpf_ota.sizes.toml"):
-    """The text of the drawn schematic with the w, l and ng of every device taken from sizes."""
+    """The text of the drawn schematic with the sizes of every device and capacitor taken from sizes."""
+    cell = CELLS.get(sizes.get("cell", CELL))
+    if cell is None:
+        raise SizesError(f"{source}: no cell {sizes['cell']!r}; there are {', '.join(CELLS)}")
     try:
         text = Path(template).read_bytes().decode()
     except (OSError, UnicodeDecodeError) as error:
         raise SchematicError(f"{template}: cannot read the schematic: {error}") from error
 
-    missing = [device.name for device in OTA_DEVICES if device.name not in sizes.get("device", {})]
+    missing = [part.name for part in cell.parts if part.name not in sizes.get("device", {})]
     if missing:
         raise SizesError(f"{source}: no sizes for {', '.join(missing)}")
 
-    devices = {device.name: device for device in OTA_DEVICES}
+    devices = {part.name: part for part in cell.parts}
     problems = []
     edits = []
     drawn = {}
-    for line, symbol, name, spans in _instances(text, template):
+    for line, symbol, name, spans in _instances(text, template, cell):
         if len(name) != 1:
             problems.append(f"line {line}: a transistor with {_count(len(name), 'name')}")
             continue
         name = name[0]
         drawn[name] = drawn.get(name, 0) + 1
         if name not in devices:
-            problems.append(f"line {line}: {name} is not a device of {CELL}")
+            problems.append(f"line {line}: {name} is not a device of {cell.name}")
             continue
         device = devices[name]
+        model = CAP if isinstance(device, Capacitor) else device.model
         models = [text[first:last] for first, last in spans.get("model", ())]
-        if models != [device.model]:
-            problems.append(f"line {line}: {name} has model {' '.join(models) or 'none'}, the topology has {device.model}")
-        if symbol != SYMBOL_OF_MODEL[device.model]:
+        if models != [model]:
+            problems.append(f"line {line}: {name} has model {' '.join(models) or 'none'}, the topology has {model}")
+        if symbol != SYMBOL_OF_MODEL[model]:
             problems.append(f"line {line}: {name} is drawn with {symbol}, the topology needs "
-                            f"{SYMBOL_OF_MODEL[device.model]}")
+                            f"{SYMBOL_OF_MODEL[model]}")
         size = sizes["device"][name]
-        values = {"w": f"{size['w']:g}u", "l": f"{size['l']:g}u", "ng": f"{int(size['ng'])}"}
-        for key in SIZE_KEYS:
+        if isinstance(device, Capacitor):
+            keys = CAPACITOR_KEYS
+            values = {"w": f"{size['w']:g}u", "l": f"{size['l']:g}u", "m": f"{int(size['units'])}"}
+        else:
+            keys = SIZE_KEYS
+            values = {"w": f"{size['w']:g}u", "l": f"{size['l']:g}u", "ng": f"{int(size['ng'])}"}
+        for key in keys:
             if len(spans.get(key, ())) != 1:
                 problems.append(f"line {line}: {name} has {_count(len(spans.get(key, ())), key)}")
                 continue
@@ -160,14 +171,14 @@ def sized_text(sizes, template=TEMPLATE, source="design/lpf_ota.sizes.toml"):
     return text
 
 
-def write(sizes, folder="xschem", source="design/lpf_ota.sizes.toml", template=TEMPLATE):
-    """Write folder/lpf_ota.sch, the drawn template with the sizes of its devices replaced."""
-    if sizes.get("cell", CELL) != CELL:
-        raise SizesError(f"{source}: sizes are for cell {sizes['cell']}, not {CELL}")
+def write(sizes, folder="xschem", source="design/lpf_ota.sizes.toml", template=None):
+    """Write folder/CELL.sch, the drawn template with the sizes of its devices replaced."""
+    name = sizes.get("cell", CELL)
+    template = template or f"xschem/{name}.sch"
     text = sized_text(sizes, template, source)
 
     # the template may be the file being replaced, so it is read in full before the write
-    path = Path(folder) / f"{CELL}.sch"
+    path = Path(folder) / f"{name}.sch"
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.tmp")
     try:

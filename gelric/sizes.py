@@ -1,19 +1,28 @@
-"""Reading the sizes file that the schematic, the layout and the benches share."""
+"""Reading the sizes files that the schematics, the layouts and the benches share."""
 
 import math
 import tomllib
 from pathlib import Path
 
-from .topology import OTA_DEVICES
+from .topology import CELLS, Capacitor
 
-
-SIZE_KEYS = ("w", "l", "ng")
+TRANSISTOR_KEYS = ("w", "l", "ng")
+CAPACITOR_KEYS = ("w", "l", "units")
 # what the sizing tool notes beside a size, read by nothing else
 NOTE_KEYS = ("gm_id", "id_ua")
+# kept for the readers of the OTA's sizes
+SIZE_KEYS = TRANSISTOR_KEYS
 
 
 class SizesError(ValueError):
     pass
+
+
+def cell_of(table, path):
+    name = table.get("cell", "lpf_ota")
+    if name not in CELLS:
+        raise SizesError(f"{path}: no cell {name!r}; there are {', '.join(CELLS)}")
+    return CELLS[name]
 
 
 def load(path):
@@ -22,21 +31,24 @@ def load(path):
         table = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizesError(f"{path}: {error}") from error
+    cell = cell_of(table, path)
     devices = table.get("device", {})
     if not isinstance(devices, dict):
         raise SizesError(f"{path}: device must be a table of devices")
-    missing = [device.name for device in OTA_DEVICES if device.name not in devices]
+    parts = {part.name: part for part in cell.parts}
+    missing = [name for name in parts if name not in devices]
     if missing:
         raise SizesError(f"{path}: no sizes for {', '.join(missing)}")
-    known = {device.name for device in OTA_DEVICES}
-    if unknown := [name for name in devices if name not in known]:
+    if unknown := [name for name in devices if name not in parts]:
         raise SizesError(f"{path}: unknown device {', '.join(unknown)}")
     for name, size in devices.items():
+        capacitor = isinstance(parts[name], Capacitor)
+        keys = CAPACITOR_KEYS if capacitor else TRANSISTOR_KEYS
         if not isinstance(size, dict):
-            raise SizesError(f"{path}: {name} must be a table of w, l and ng")
-        if extra := [key for key in size if key not in SIZE_KEYS + NOTE_KEYS]:
+            raise SizesError(f"{path}: {name} must be a table of {', '.join(keys[:-1])} and {keys[-1]}")
+        if extra := [key for key in size if key not in keys + NOTE_KEYS]:
             raise SizesError(f"{path}: {name} has unknown key {', '.join(extra)}")
-        for key in SIZE_KEYS + tuple(key for key in NOTE_KEYS if key in size):
+        for key in keys + tuple(key for key in NOTE_KEYS if key in size):
             value = size.get(key)
             # toml reads true as a bool, which python counts as the int 1
             if isinstance(value, bool):
@@ -45,19 +57,24 @@ def load(path):
                 raise SizesError(f"{path}: {name}.{key} is {value}, not a finite number")
             if not isinstance(value, (int, float)) or value <= 0:
                 raise SizesError(f"{path}: {name}.{key} must be a positive number")
-        if int(size["ng"]) != size["ng"]:
-            raise SizesError(f"{path}: {name}.ng must be a whole number")
+        if int(size[keys[-1]]) != size[keys[-1]]:
+            raise SizesError(f"{path}: {name}.{keys[-1]} must be a whole number")
     return table
 
 
-def spice_subckt(sizes, name="lpf_ota"):
-    """The cell as a plain SPICE subcircuit, the reference that the xschem netlist must equal."""
-    from .topology import OTA_PORTS
+def instance(part, size):
+    """One line of a plain SPICE subcircuit."""
+    if isinstance(part, Capacitor):
+        return (f"X{part.name} {' '.join(part.terminals)} cap_cmim "
+                f"w={size['w']:g}u l={size['l']:g}u m={int(size['units'])}")
+    return (f"X{part.name} {' '.join(part.terminals)} {part.model} "
+            f"w={size['w']:g}u l={size['l']:g}u ng={int(size['ng'])} m=1")
 
-    lines = [f".subckt {name} {' '.join(OTA_PORTS)}"]
-    for device in OTA_DEVICES:
-        size = sizes["device"][device.name]
-        lines.append(f"X{device.name} {' '.join(device.terminals)} {device.model} "
-                     f"w={size['w']:g}u l={size['l']:g}u ng={int(size['ng'])} m=1")
+
+def spice_subckt(sizes, name=None):
+    """The cell as a plain SPICE subcircuit, the reference that the xschem netlist must equal."""
+    cell = CELLS[sizes.get("cell", "lpf_ota")]
+    lines = [f".subckt {name or cell.name} {' '.join(cell.ports)}"]
+    lines += [instance(part, sizes["device"][part.name]) for part in cell.parts]
     lines.append(".ends")
     return "\n".join(lines) + "\n"

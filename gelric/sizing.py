@@ -76,7 +76,8 @@ def load_targets(path=TARGETS, point="baseline"):
         table = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: {error}") from error
-    known = set(SECTIONS) | {"role", "fixed", "point"}
+    # [cmfb] is read by gelric.cmfb
+    known = set(SECTIONS) | {"role", "fixed", "point", "cmfb"}
     if unknown := sorted(set(table) - known):
         raise SizingError(f"{path}: unknown section {', '.join(unknown)}")
     values = {}

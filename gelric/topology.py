@@ -60,3 +60,64 @@ OTA_DEVICES = (
     Device("MS5", PMOS, "vbp", "pdb", "vdd", "vdd", "power-down switch"),
     Device("MS6", PMOS, "vbpc", "pdb", "vdd", "vdd", "power-down switch"),
 )
+
+
+@dataclasses.dataclass(frozen=True)
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    role: str
+
+    @property
+    def terminals(self):
+        return (self.top, self.bottom)
+
+
+CAP = "cap_cmim"
+
+CMFB_PORTS = ("vdd", "vss", "outp", "outn", "cmfb", "vcm", "vbcm", "p1", "p1b", "p1d", "p1db", "p2", "p2b")
+
+CMFB_CAPACITORS = (
+    Capacitor("CSp", "cmfb", "outp", "sense"),
+    Capacitor("CSn", "cmfb", "outn", "sense"),
+    Capacitor("CRp", "rgp", "rop", "refresh"),
+    Capacitor("CRn", "rgn", "ron", "refresh"),
+)
+
+# the gate to vbcm opens on the delayed phase, after the gate to vcm, so that its charge lands on a floating Cr;
+# its pmos, barely on at vbcm, takes back the overlap charge of the nmos
+CMFB_DEVICES = (
+    Device("MVNp", NMOS, "rop", "p1", "vcm", "vss", "refresh to vcm"),
+    Device("MVPp", PMOS, "vcm", "p1b", "rop", "vdd", "refresh to vcm"),
+    Device("MONp", NMOS, "outp", "p2", "rop", "vss", "refresh to output"),
+    Device("MOPp", PMOS, "rop", "p2b", "outp", "vdd", "refresh to output"),
+    Device("MBNp", NMOS, "rgp", "p1d", "vbcm", "vss", "refresh to vbcm"),
+    Device("MBPp", PMOS, "vbcm", "p1db", "rgp", "vdd", "refresh to vbcm"),
+    Device("MFp", NMOS, "cmfb", "p2", "rgp", "vss", "refresh to cmfb"),
+    Device("MVNn", NMOS, "ron", "p1", "vcm", "vss", "refresh to vcm"),
+    Device("MVPn", PMOS, "vcm", "p1b", "ron", "vdd", "refresh to vcm"),
+    Device("MONn", NMOS, "outn", "p2", "ron", "vss", "refresh to output"),
+    Device("MOPn", PMOS, "ron", "p2b", "outn", "vdd", "refresh to output"),
+    Device("MBNn", NMOS, "rgn", "p1d", "vbcm", "vss", "refresh to vbcm"),
+    Device("MBPn", PMOS, "vbcm", "p1db", "rgn", "vdd", "refresh to vbcm"),
+    Device("MFn", NMOS, "cmfb", "p2", "rgn", "vss", "refresh to cmfb"),
+)
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    devices: tuple
+    capacitors: tuple = ()
+
+    @property
+    def parts(self):
+        return self.devices + self.capacitors
+
+
+CELLS = {
+    "lpf_ota": Cell("lpf_ota", OTA_PORTS, OTA_DEVICES),
+    "lpf_cmfb": Cell("lpf_cmfb", CMFB_PORTS, CMFB_DEVICES, CMFB_CAPACITORS),
+}

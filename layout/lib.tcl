@@ -417,3 +417,40 @@ proc lay::pin {name layer x y} {
     label $name c $layer
     port make
 }
+
+proc lay::via3 {x y} {
+    variable via
+    square via3 $x $y $via
+}
+
+proc lay::via4 {x y} {
+    variable via
+    square via4 $x $y $via
+}
+
+# pad of legal area on one of metal2 to metal5, long along h or v
+proc lay::pad {layer x y along} {
+    set x [g $x]
+    set y [g $y]
+    if {$along eq "h"} {
+        rect $layer [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    } else {
+        rect $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
+}
+
+# vias from metal1 up to metal top at one point, a pad on each metal between
+proc lay::stack {x y top {along h}} {
+    variable via
+    for {set level 1} {$level < $top} {incr level} {
+        square via$level $x $y $via
+        if {$level + 1 < $top} {pad m[expr {$level + 1}] $x $y $along}
+    }
+}
+
+# horizontal metal4 wire
+proc lay::wire4 {y x1 x2 {width 0.30}} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    set half [expr {$width / 2.0}]
+    rect m4 [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+}

@@ -98,3 +98,13 @@ def test_command_line_without_netlist_fails(tmp_path):
                              "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "none.spice" in result.stderr
+
+
+def test_settle_run_carries_the_measured_figures(tmp_path):
+    netlists = [ROOT / "build/lpf_ota.spice", ROOT / "build/lpf_cmfb.spice"]
+    table = run.across_corners("settle", netlists, tmp_path, ["tt"], workers=1)
+    run.check_figures(table, "settle")
+    assert 100 < table.loc["tt", "settle_ns"] < 400
+    assert abs(table.loc["tt", "step_v"] - 1.6) < 0.016
+    assert table.loc["tt", "settle_start"] == pytest.approx(6.5e-6)
+

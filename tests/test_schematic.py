@@ -69,7 +69,7 @@ def instance_sizes(text):
 
 def netlist(xschem_dir, build_dir, home):
     home.mkdir(exist_ok=True)
-    subprocess.run(["make", "-s", "netlist", f"XSCHEM_DIR={xschem_dir}", f"BUILD_DIR={build_dir}"],
+    subprocess.run(["make", "-s", f"XSCHEM_DIR={xschem_dir}", f"BUILD_DIR={build_dir}", f"{build_dir}/lpf_ota.spice"],
                    cwd=ROOT, env={**os.environ, "HOME": str(home)}, check=True)
     return (build_dir / "lpf_ota.spice").read_text()
 
@@ -184,7 +184,7 @@ def test_sizes_that_do_not_fit_write_nothing(tmp_path):
     with pytest.raises(sizes.SizesError, match="no sizes for MS6"):
         schematic.write(table, tmp_path, template=SHEET)
     table = sizes.load(ROOT / DESIGN) | {"cell": "lpf_cmfb"}
-    with pytest.raises(sizes.SizesError, match="sizes are for cell lpf_cmfb, not lpf_ota"):
+    with pytest.raises(sizes.SizesError, match="no sizes for MVNp"):
         schematic.write(table, tmp_path, template=SHEET)
     assert list(tmp_path.iterdir()) == []
 

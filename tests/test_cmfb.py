@@ -1,0 +1,140 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from gelric import cmfb, corners, sizes, sizing, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+UNIT = 24.64e-15
+GATE = 300e-15
+
+
+def share(sense, gate=GATE):
+    return 2 * sense * UNIT / (2 * sense * UNIT + gate)
+
+
+@pytest.mark.parametrize("sense", [2, 6, 8, 12])
+def test_fewest_sense_units_that_reach_the_division(sense):
+    # just under the share of this count, then just over it
+    assert cmfb.counts(UNIT, GATE, share(sense) - 1e-6, 0.75)[0] == sense
+    assert cmfb.counts(UNIT, GATE, share(sense) + 1e-6, 0.75)[0] == sense + 2
+
+
+def test_refresh_units_nearest_the_target_in_either_direction():
+    # eight sense units: four refresh units leave 2/3, two leave 0.8
+    assert cmfb.counts(UNIT, GATE, share(8), 0.70)[1] == 4
+    assert cmfb.counts(UNIT, GATE, share(8), 0.76)[1] == 2
+    assert cmfb.counts(UNIT, GATE, share(8), 0.55)[1] == 6
+
+
+def test_a_tie_takes_the_fewer_refresh_units():
+    # wanted 3 units with eight sense units: 2 and 4 are equally near
+    assert cmfb.counts(UNIT, GATE, share(8), 8 / 11)[1] == 2
+
+
+def test_an_unreachable_division_fails():
+    with pytest.raises(cmfb.CmfbError, match="no count of Cs up to 100 units"):
+        cmfb.counts(UNIT, GATE, 0.9999, 0.75)
+
+
+def write_targets(tmp_path, replace=None, drop=None):
+    text = (ROOT / "design/lpf.toml").read_text()
+    if replace:
+        text = text.replace(*replace)
+    if drop:
+        text = "\n".join(line for line in text.splitlines() if not line.startswith(drop)) + "\n"
+    path = tmp_path / "lpf.toml"
+    path.write_text(text)
+    return path
+
+
+def test_committed_targets_load():
+    values = cmfb.load_targets(ROOT / "design/lpf.toml")
+    assert 0 < values["division"] < 1 and 0 < values["refresh"] < 1
+
+
+@pytest.mark.parametrize("replace, drop, message", [
+    (("division = 0.55", "division = 1.0"), None, "cmfb.division is 1, a share must be under 1"),
+    (("refresh = 0.65", "refresh = 0"), None, "cmfb.refresh must be a positive number"),
+    (("refresh = 0.65", "refresh = true"), None, "cmfb.refresh must be a positive number"),
+    (("refresh = 0.65", "refresh = nan"), None, "cmfb.refresh must be a positive number"),
+    (None, "unit_um", "[cmfb] has no unit_um"),
+    (("unit_um = 4.0", "unit_um = 4.0\nspare = 1"), None, "[cmfb] has unknown key spare"),
+    (("[cmfb.pmos]\nw = 0.6", "[cmfb.pmos]\nwidth = 0.6"), None, "[cmfb.pmos] must give w and l"),
+])
+def test_bad_targets_are_refused(tmp_path, replace, drop, message):
+    with pytest.raises(cmfb.CmfbError, match=message.replace("[", r"\[").replace("]", r"\]")):
+        cmfb.load_targets(write_targets(tmp_path, replace, drop))
+
+
+def test_division_just_inside_is_accepted(tmp_path):
+    assert cmfb.load_targets(write_targets(tmp_path, ("division = 0.55", "division = 0.999")))["division"] == 0.999
+
+
+@pytest.fixture(scope="module")
+def design():
+    targets = sizing.load_targets(ROOT / "design/lpf.toml")
+    values = cmfb.load_targets(ROOT / "design/lpf.toml")
+    ota = sizes.load(ROOT / "design/lpf_ota.sizes.toml")["device"]
+    return ota, targets, values
+
+
+def test_time_constant_limit_just_past_and_just_inside(design, tmp_path):
+    ota, targets, values = design
+    found = cmfb.refresh_time_constants(values, 4 * UNIT, ota, targets, runs=tmp_path)
+    worst = max(found.values())
+    assert all(value > 0 for value in found.values())
+    with pytest.raises(cmfb.CmfbError, match="charges Cr with a time constant"):
+        cmfb.size(ota, targets, values | {"refresh_tau_ns": worst * 0.999}, runs=tmp_path)
+    assert cmfb.size(ota, targets, values | {"refresh_tau_ns": worst * 1.001}, runs=tmp_path)["sizes"]["CRp"]["units"] == 4
+
+
+def test_gate_capacitance_meets_ngspice(design, tmp_path):
+    """The capacitance gelric puts on cmfb against an AC run of the OTA with its common mode held."""
+    ota, targets, values = design
+    predicted, _, _ = cmfb.gate_capacitance(ota, targets)
+    deck = (ROOT / "benches/ota_ac.sp").read_text().split(".control")[0]
+    deck = deck.replace("bcm cmfb 0 v = ", "bcm cmfbh 0 v = ")
+    deck += ("rcm cmfbh cmfb 1e9\nicm 0 cmfb dc 0 ac 1\n.control\nop\nac lin 3 1meg 3meg\n"
+             "let farads = imag(1/v(cmfb))/(2*pi*frequency)\nlet gate_ff = 1e15*real(farads[1])\nprint gate_ff\n.endc\n.end\n")
+    text = spice.bench_text(deck, (ROOT / "build/lpf_ota.spice").read_text(), corners.load()["tt"], tmp_path / "ac")
+    simulated = spice.values(text)["gate_ff"] * 1e-15
+    print(f"capacitance on cmfb: gelric {predicted * 1e15:.1f} fF, ngspice {simulated * 1e15:.1f} fF")
+    assert predicted == pytest.approx(simulated, rel=0.1)
+
+
+def test_switch_resistance_meets_a_charging_run(design, tmp_path):
+    """R C of the gate to vcm against the time Cr takes to charge through it, 10 mV away, at tt."""
+    ota, targets, values = design
+    corner = corners.load()["tt"]
+    gates, _ = cmfb.on_resistances(values, corner, {"gate": [targets.vcm], "vbcm": 0.82}, tmp_path)
+    nmos, pmos = values["nmos"], values["pmos"]
+    deck = "\n".join([
+        "charging", f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0", f"vcm vcm 0 {targets.vcm:g}",
+        f"xn plate vdd vcm vss sg13_hv_nmos w={nmos['w']:g}u l={nmos['l']:g}u ng=1",
+        f"xp vcm vss plate vdd sg13_hv_pmos w={pmos['w']:g}u l={pmos['l']:g}u ng=1",
+        "xc plate vss cap_cmim w=4u l=4u m=4", f".ic v(plate)={targets.vcm - 0.01:g}",
+        ".control", "tran 1p 20n", "let rest = v(plate) - v(vcm)",
+        "meas tran tau_s when rest=-3.679e-3 rise=1", "print tau_s", ".endc", ".end", ""])
+    found = spice.values(spice.bench_text(deck, "", corner, tmp_path / "charge"))
+    capacitance = 4 * 24.64e-15
+    print(f"gate to vcm: R C {gates[0] * capacitance * 1e9:.3f} ns, charging {found['tau_s'] * 1e9:.3f} ns")
+    assert gates[0] * capacitance == pytest.approx(found["tau_s"], rel=0.2)
+
+
+def test_common_mode_gain_meets_ngspice(design, tmp_path):
+    """gm3 z of the common-mode loop, without the division, against the OTA's gain from cmfb to the output common mode."""
+    ota, targets, values = design
+    result = cmfb.size(ota, targets, values, runs=tmp_path / "size")
+    predicted = result["notes"]["loop_gain_db"] - 20 * math.log10(result["notes"]["division"])
+    deck = (ROOT / "benches/ota_ac.sp").read_text().split(".control")[0]
+    deck = deck.replace("bcm cmfb 0 v = ", "bcm cmfbh 0 v = ")
+    # the inductor closes the loop at dc and opens it at 1 Hz
+    deck += ("lcm cmfbh cmfb 1e9\nicm 0 cmfb dc 0 ac 1\n.control\nop\nac dec 1 1 10\n"
+             "let common_db = db(((v(obp) + v(obn))/2)/v(cmfb))\nlet gain_db = real(common_db[0])\nprint gain_db\n"
+             ".endc\n.end\n")
+    text = spice.bench_text(deck, (ROOT / "build/lpf_ota.spice").read_text(), corners.load()["tt"], tmp_path / "ac")
+    simulated = spice.values(text)["gain_db"]
+    print(f"gain from cmfb to the output common mode: gelric {predicted:.2f} dB, ngspice {simulated:.2f} dB")
+    assert predicted == pytest.approx(simulated, abs=1.0)

@@ -1,0 +1,122 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gelric import schematic, sizes
+from gelric.topology import CMFB_CAPACITORS, CMFB_DEVICES, CMFB_PORTS
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design/lpf_cmfb.sizes.toml"
+SHEET = ROOT / "xschem/lpf_cmfb.sch"
+
+
+def parse(netlist):
+    """Ports of the .subckt line and the set of (name, model, terminals, sizes) of its parts."""
+    ports = None
+    parts = []
+    for line in netlist.splitlines():
+        if line.startswith(".subckt"):
+            ports = tuple(line.split()[2:])
+        elif line.startswith("X"):
+            fields = line.split()
+            values = tuple(sorted(field.split("=") for field in fields if "=" in field))
+            name, *terminals, model = [field for field in fields if "=" not in field]
+            parts.append((name, model, tuple(terminals), tuple(tuple(pair) for pair in values)))
+        else:
+            assert not line.strip() or line.startswith(("*", ".ends")), f"unexpected line: {line}"
+    assert len(parts) == len(set(parts))
+    return ports, set(parts)
+
+
+def netlist(xschem_dir, build_dir, home):
+    home.mkdir(exist_ok=True)
+    subprocess.run(["make", "-s", f"BUILD_DIR={build_dir}", f"XSCHEM_DIR={xschem_dir}", f"{build_dir}/lpf_cmfb.spice"],
+                   cwd=ROOT, env={**os.environ, "HOME": str(home)}, check=True)
+    return (build_dir / "lpf_cmfb.spice").read_text()
+
+
+def changed_sizes():
+    table = sizes.load(DESIGN)
+    for index, part in enumerate(CMFB_DEVICES + CMFB_CAPACITORS):
+        size = table["device"][part.name]
+        size["w"] = round(size["w"] + 0.05 * (index + 1), 3)
+        size["l"] = round(size["l"] + 0.01 * (index + 1), 3)
+        key = "units" if "units" in size else "ng"
+        size[key] = int(size[key]) + 1 + index % 3
+    return table
+
+
+def test_netlist_matches_reference(tmp_path):
+    assert shutil.which("xschem"), "xschem is not installed"
+    ports, parts = parse(netlist(SHEET.parent, tmp_path / "build", tmp_path / "home"))
+    reference_ports, reference_parts = parse(sizes.spice_subckt(sizes.load(DESIGN)))
+    assert ports == reference_ports == CMFB_PORTS
+    assert parts == reference_parts
+    assert len(parts) == len(CMFB_DEVICES) + len(CMFB_CAPACITORS)
+
+
+def test_netlist_of_changed_sizes_matches_reference(tmp_path):
+    assert shutil.which("xschem"), "xschem is not installed"
+    table = changed_sizes()
+    schematic.write(table, tmp_path / "xschem", template=SHEET)
+    shutil.copy(SHEET.with_suffix(".sym"), tmp_path / "xschem")
+    ports, parts = parse(netlist(tmp_path / "xschem", tmp_path / "build", tmp_path / "home"))
+    assert ports == CMFB_PORTS
+    assert parts == parse(sizes.spice_subckt(table))[1]
+
+
+def test_regenerated_sheet_is_the_committed_one(tmp_path):
+    path = schematic.write(sizes.load(DESIGN), tmp_path)
+    assert path.name == "lpf_cmfb.sch"
+    assert path.read_bytes() == SHEET.read_bytes(), "xschem/lpf_cmfb.sch does not hold the sizes of the sizes file"
+
+
+def test_capacitor_drawn_with_a_transistor_is_refused(tmp_path):
+    text = SHEET.read_text()
+    start = text.index("C {sg13g2_pr/cap_cmim.sym}")
+    template = tmp_path / "lpf_cmfb.sch"
+    template.write_text(text[:start] + text[start:].replace("cap_cmim.sym", "sg13_hv_nmos.sym", 1))
+    with pytest.raises(schematic.SchematicError, match="is drawn with sg13g2_pr/sg13_hv_nmos.sym"):
+        schematic.sized_text(sizes.load(DESIGN), template)
+
+
+def test_capacitor_without_a_unit_count_is_refused(tmp_path):
+    text = SHEET.read_text()
+    start = text.index("name=CRn")
+    template = tmp_path / "lpf_cmfb.sch"
+    units = sizes.load(DESIGN)["device"]["CRn"]["units"]
+    template.write_text(text[:start] + text[start:].replace(f"m={units}\n", "", 1))
+    with pytest.raises(schematic.SchematicError, match="CRn has no m attribute"):
+        schematic.sized_text(sizes.load(DESIGN), template)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("units", 2.5, "CSp.units must be a whole number"),
+    ("units", 0, "CSp.units must be a positive number"),
+    ("units", True, "CSp.units is true, not a number"),
+    ("ng", 1, "CSp has unknown key ng"),
+])
+def test_bad_capacitor_entry_is_refused(tmp_path, key, value, message):
+    text = DESIGN.read_text()
+    start = text.index("[device.CSp]")
+    end = text.index("[device.CSn]")
+    block = text[start:end]
+    if key == "units":
+        units = sizes.load(DESIGN)["device"]["CSp"]["units"]
+        block = block.replace(f"units = {units}", f"units = {str(value).lower()}")
+    else:
+        block += f"{key} = {value}\n"
+    path = tmp_path / "lpf_cmfb.sizes.toml"
+    path.write_text(text[:start] + block + text[end:])
+    with pytest.raises(sizes.SizesError, match=message):
+        sizes.load(path)
+
+
+def test_unknown_cell_is_refused(tmp_path):
+    path = tmp_path / "nokit.sizes.toml"
+    path.write_text(DESIGN.read_text().replace('cell = "lpf_cmfb"', 'cell = "nokit_cell"'))
+    with pytest.raises(sizes.SizesError, match="no cell 'nokit_cell'"):
+        sizes.load(path)

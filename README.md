@@ -1,10 +1,10 @@
 # gelric
 
-gelric sizes and verifies the active differential switched-capacitor low-pass filter of the enhanced sigma-delta loop of a wearable ECG/EEG converter on IHP SG13G2. It sizes the filter's OTA from gm/ID tables, writes the xschem schematics and ngspice testbenches, runs them in batch across corners, and (in later releases) identifies the filter's gain and pole, picks the trim code per corner and emits the coefficients of the digital model. The cells `lpf_ota`, `lpf_cmfb` and `lpf` are drawn in xschem and laid out by Magic Tcl generators.
+gelric sizes and verifies the active differential switched-capacitor low-pass filter of the enhanced sigma-delta loop of a wearable ECG/EEG converter on IHP SG13G2. It sizes the filter's OTA and its common-mode feedback from gm/ID and capacitor tables, writes the xschem schematics and ngspice testbenches, runs them in batch across corners, and (in later releases) identifies the filter's gain and pole, picks the trim code per corner and emits the coefficients of the digital model. The cells `lpf_ota`, `lpf_cmfb` and `lpf` are drawn in xschem and laid out by Magic Tcl generators.
 
 ## Commands
 
-The main job on the built-in design (build the gm/ID tables, size the OTA from `design/lpf.toml` with its predictions at every corner, netlist the schematic, then run every bench across the five corners):
+The main job on the built-in design (build the gm/ID tables, size the OTA and the common-mode feedback from `design/lpf.toml` with the OTA's predictions at every corner, netlist the schematics, then run every bench across the five corners):
 
     make design
 
@@ -16,7 +16,7 @@ Sign-off of the cells, with layouts built from source:
 
     make signoff
 
-`python3 -m gelric tables` sweeps the kit's devices into gm/ID and capacitor tables in `build/tables`, `python3 -m gelric size` writes `design/lpf_ota.sizes.toml` from the targets in `design/lpf.toml` and the tables, and `python3 -m gelric check baseline low_power fast` compares the predictions of three sizing points with ngspice (`doc/gelric.rst`). `make views` builds the netlist, the layout, and the sizes and schematic that gelric regenerates, into `build/`. The schematic `xschem/lpf_ota.sch` is drawn in xschem, and `python3 -m gelric write` (or `make schematic`) writes only the device sizes of `design/lpf_ota.sizes.toml` into it. `python3 -m gelric op --corner CORNER --param NAME=VALUE` prints the operating point of every OTA device, and `python3 -m gelric nets NETLIST NET ...` the wiring capacitance of nets of an extracted netlist. `python3 layout/sweep.py` builds the layout at other sizes and runs DRC and LVS on each.
+`python3 -m gelric tables` sweeps the kit's devices into gm/ID and capacitor tables in `build/tables`, `python3 -m gelric size` writes `design/lpf_ota.sizes.toml` and `design/lpf_cmfb.sizes.toml` from the targets in `design/lpf.toml` and the tables, and `python3 -m gelric check baseline low_power fast` compares the predictions of three sizing points with ngspice (`doc/gelric.rst`). `make views` builds the netlists, the layouts, and the sizes and schematics that gelric regenerates, into `build/`. The schematics `xschem/lpf_ota.sch` and `xschem/lpf_cmfb.sch` are drawn in xschem, and `python3 -m gelric write --sizes FILE` (or `make schematic`) writes only the device and capacitor sizes of a sizes file into the sheet of its cell. `python3 -m gelric run BENCH` runs `ota_ac`, `settle` or `startup` across the corners. `python3 -m gelric op --corner CORNER --param NAME=VALUE` prints the operating point of every OTA device, and `python3 -m gelric nets NETLIST NET ...` the wiring capacitance of nets of an extracted netlist. `python3 layout/sweep.py` builds the layout at other sizes and runs DRC and LVS on each.
 
 ## Tools
 
