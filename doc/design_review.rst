@@ -29,7 +29,7 @@ First review of the plan
      - A settling measure against the output's own end value passes a dead output, so ``cmfb_sense_crossed`` is missed.
      - high
      - ``settle`` reports the whole phase (490 ns) when the step ends more than 1 % from 1.6 V, and prints ``step_v`` and ``vocm_v``.
-     - The ``settle`` bench with its flat, railed and 1.1 % short records, and the ``cmfb_sense_crossed`` fault. Not built yet.
+     - ``gelric.settle`` and its tests (flat, railed, 1.1 % short and 0.9 % short records, both sides of the 160 uV band). The ``cmfb_sense_crossed`` fault fails ``settling`` at every corner in ``signoff run`` at commit 5877c1f: the step ends at 0.19 to 0.68 V with the output common mode at 0.10 to 0.21 V, so ``settle_ns`` reads 490. The bench steps six periods in, because with the step in the first periods a crossed loop had not yet moved the outputs and the step still settled (255 ns).
    * - R4
      - The first budgets need 47 minutes of simulation on two cores before extraction and faults.
      - high
@@ -54,7 +54,7 @@ First review of the plan
      - A network of capacitors and switches cannot invert, so the common-mode feedback cannot be crossed as first described.
      - medium
      - The fault exchanges vcm and vbcm on the refresh capacitors. ``lpf_ota`` brings out ``vbcm`` for this.
-     - The ``cmfb_sense_crossed`` fault. Not built yet.
+     - The ``cmfb_sense_crossed`` fault, a patch of the schematic and of the two lines of ``layout/lpf_cmfb.tcl`` that name the refresh levels. The patched cell settles its output common mode at 0.10 to 0.21 V, near 2 vbcm - vcm (about 0 V) with the folding devices in triode, and the project's ``startup`` row would also catch it (the common mode ends 1.56 V below vcm after 30 periods at tt on the schematic netlists, so the row reads the whole run).
    * - R9
      - LVS merges parallel capacitors within 1 %, so a missing unit passes once C2 holds more than 100 units.
      - low

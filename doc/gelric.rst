@@ -110,7 +110,7 @@ The unity-gain frequency and phase margin are those of the same half circuit, wi
 Common-mode feedback
 --------------------
 
-``gelric.cmfb`` sizes ``lpf_cmfb`` from the ``[cmfb]`` targets in ``design/lpf.toml`` and the OTA it serves. The capacitance on ``cmfb`` is the gate capacitance of both folding sinks at the OTA's nominal operating point plus the drain of the power-down switch, read from the tables at tt. The sense capacitors Cs get the fewest units (an even count, so that each half splits about the array's centre) for which 2 Cs / (2 Cs + Cgate) reaches the target share, and the refresh capacitors Cr the even count that puts Cs / (Cs + Cr), the common-mode error left after one period, nearest its target. The units are cap_cmim of the given side at the typical capacitor corner. The switches are of the sizes given, and one ngspice operating point per corner gives the resistance of each transmission gate at vcm and over the output swing and of the NMOS switches at vbcm, near zero drain-source voltage. The sizing fails when any of them charges Cr with a time constant over the target. The sizes file notes what the sizing found at tt (``[notes]``).
+``gelric.cmfb`` sizes ``lpf_cmfb`` from the ``[cmfb]`` targets in ``design/lpf.toml`` and the OTA it serves. The capacitance on ``cmfb`` is the gate capacitance of both folding sinks at the OTA's nominal operating point plus the drain of the power-down switch, read from the tables at tt. The sense capacitors Cs get the fewest units (an even count, so that each half splits about the array's centre) for which 2 Cs / (2 Cs + Cgate) reaches the target share, and the refresh capacitors Cr the even count that puts Cs / (Cs + Cr), the common-mode error left after one period, nearest its target. The units are cap_cmim of the given side at the typical capacitor corner. The switches are of the sizes given, and one ngspice operating point per corner gives the resistance of each transmission gate at vcm and over the output swing and of the NMOS switches at vbcm, near zero drain-source voltage. The gate to vbcm is counted as its NMOS alone, because its PMOS is barely on there. The sizing fails when any of them charges Cr with a time constant over the target. The sizes file notes what the sizing found at tt (``[notes]``).
 
 Check against ngspice
 ---------------------

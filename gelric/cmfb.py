@@ -65,7 +65,8 @@ def counts(unit, gate, division, refresh):
         sense += 2
         if sense > 100:
             raise CmfbError(f"no count of Cs up to 100 units reaches a division of {division:g}")
-    wanted = sense * (1 - refresh) / refresh
+    # rounded, so that a tie is a tie
+    wanted = round(sense * (1 - refresh) / refresh, 9)
     choices = range(2, 2 * sense + 1, 2)
     refresh_units = min(choices, key=lambda count: (abs(count - wanted), count))
     return sense, refresh_units
@@ -103,6 +104,7 @@ def refresh_time_constants(values, refresh_farads, ota_sizes, targets, folder=ta
     for name, corner in corners.load().items():
         vbcm = sizing.bias_point(sizing.Circuit(ota_sizes, name, corner.vdd, folder), targets.ibias_ua * 1e-6)["vbcm"]
         gates, switch = on_resistances(values, corner, {"gate": [targets.vcm] + outputs, "vbcm": vbcm}, runs)
+        # the gate to vbcm is counted as its nmos alone; its pmos is barely on at vbcm
         found = {"vcm": gates[0], "output": max(gates[1:]), "vbcm": switch, "cmfb": switch}
         for role, resistance in found.items():
             worst[role] = max(worst.get(role, 0.0), resistance * refresh_farads * 1e9)

@@ -33,6 +33,14 @@ def test_a_tie_takes_the_fewer_refresh_units():
     assert cmfb.counts(UNIT, GATE, share(8), 8 / 11)[1] == 2
 
 
+def test_targets_without_the_section_are_refused(tmp_path):
+    text = (ROOT / "design/lpf.toml").read_text()
+    path = tmp_path / "lpf.toml"
+    path.write_text(text[:text.index("[cmfb]")])
+    with pytest.raises(cmfb.CmfbError, match=r"no \[cmfb\]$"):
+        cmfb.load_targets(path)
+
+
 def test_an_unreachable_division_fails():
     with pytest.raises(cmfb.CmfbError, match="no count of Cs up to 100 units"):
         cmfb.counts(UNIT, GATE, 0.9999, 0.75)
@@ -85,6 +93,12 @@ def test_time_constant_limit_just_past_and_just_inside(design, tmp_path):
     found = cmfb.refresh_time_constants(values, 4 * UNIT, ota, targets, runs=tmp_path)
     worst = max(found.values())
     assert all(value > 0 for value in found.values())
+
+    # each is the worst over the corners, so no corner alone gives more
+    for corner in corners.load().values():
+        gates, _ = cmfb.on_resistances(values, corner, {"gate": [targets.vcm], "vbcm": 0.82}, tmp_path / corner.name)
+        assert found["vcm"] >= gates[0] * 4 * UNIT * 1e9 * (1 - 1e-9)
+    assert found["vcm"] <= max(found.values())
     with pytest.raises(cmfb.CmfbError, match="charges Cr with a time constant"):
         cmfb.size(ota, targets, values | {"refresh_tau_ns": worst * 0.999}, runs=tmp_path)
     assert cmfb.size(ota, targets, values | {"refresh_tau_ns": worst * 1.001}, runs=tmp_path)["sizes"]["CRp"]["units"] == 4
