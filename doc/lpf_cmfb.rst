@@ -163,7 +163,7 @@ On the extracted netlists of both cells, in ``signoff run signoff/lpf.toml`` at 
 
 ``settling`` holds at every corner with at least 64 ns to spare, and the worst start-up takes 17 of the 24 periods that the ``startup`` row allows. The step ends 0.017 % short of 1.6 V, the error of the OTA's finite gain. On the schematic netlists (``python3 -m gelric run settle`` and ``startup``, same commit) the settling times are 5 to 16 ns shorter and the start-up takes up to 19 periods (fs_hot).
 
-The settling time was also checked by hand at tt on the schematic netlists (``tests/test_settle_hand.py``). The output first kicks 0.59 V the wrong way through the capacitors, then slews at 15.4 V/us (measured between -0.4 and +0.4 V) to within slew rate times tau of the end, and settles with tau = 15.1 ns from the closed-loop edge of the network at 10.5 MHz (``tests/cases/settle_ac.sp``). That gives 238 ns against the bench's 257 ns, and the test requires the two to agree within a third.
+The settling time was also compared with a hand calculation at tt on the schematic netlists (``tests/test_settle_hand.py``). The output first kicks 0.59 V the wrong way through the capacitors, then slews at 15.4 V/us (measured between -0.4 and +0.4 V) to within slew rate times tau of the end, and settles with tau = 15.1 ns from the closed-loop edge of the network at 10.5 MHz (``tests/cases/settle_ac.sp``). That gives 238 ns against the bench's 257 ns, and the test requires the two to agree within a third.
 
 Crossings
 ~~~~~~~~~

@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 from . import corners, lookup, sizing, spice, tables
-from .topology import CMFB_CAPACITORS, CMFB_DEVICES, NMOS, PMOS
+from .topology import CMFB_CAPACITORS, CMFB_DEVICES, NMOS
 
 SIZES = Path("design/lpf_cmfb.sizes.toml")
 KEYS = ("unit_um", "division", "refresh", "refresh_tau_ns")

@@ -137,20 +137,24 @@ def measure_folder(folder):
     return measure(time, vod, vocm, found["settle_start"], found["settle_end"], found["settle_ideal"])
 
 
-def main(arguments=None):
+def run_folder(program, measure, arguments=None):
+    """The figures of the run folder named on the command line, or of $SIGNOFF_DIR; exits on any error."""
     arguments = sys.argv[1:] if arguments is None else arguments
     if len(arguments) > 1:
-        sys.exit(f"gelric.settle: one run folder, not {len(arguments)}")
+        sys.exit(f"{program}: one run folder, not {len(arguments)}")
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
     if not folder:
-        sys.exit("gelric.settle: no run folder given and SIGNOFF_DIR is not set")
+        sys.exit(f"{program}: no run folder given and SIGNOFF_DIR is not set")
     try:
-        figures = measure_folder(folder)
+        return measure(folder)
     except RecordError as error:
-        sys.exit(f"gelric.settle: {error}")
+        sys.exit(f"{program}: {error}")
+
+
+def main(arguments=None):
+    figures = run_folder("gelric.settle", measure_folder, arguments)
     for name in ("settle_ns", "step_v", "vocm_v"):
         print(f"{name} = {figures[name]:.6g}")
-
 
 if __name__ == "__main__":
     main()

@@ -1,13 +1,11 @@
 """Start-up of the output common mode from either rail, in clock periods, from the startup bench's records."""
 
 import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from .settle import RecordError, log_values, record
+from .settle import RecordError, log_values, record, run_folder
 
 RECORDS = {"vss": "startup_0", "vdd": "startup_1"}
 LOG = "run.log"
@@ -63,21 +61,11 @@ def measure_folder(folder):
 
 
 def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) > 1:
-        sys.exit(f"gelric.startup: one run folder, not {len(arguments)}")
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("gelric.startup: no run folder given and SIGNOFF_DIR is not set")
-    try:
-        figures = measure_folder(folder)
-    except RecordError as error:
-        sys.exit(f"gelric.startup: {error}")
+    figures = run_folder("gelric.startup", measure_folder, arguments)
     for name in ("periods_vss", "periods_vdd", "periods"):
         print(f"{name} = {figures[name]}")
     for name in ("deviation_vss_mv", "deviation_vdd_mv"):
         print(f"{name} = {figures[name]:.6g}")
-
 
 if __name__ == "__main__":
     main()

@@ -454,3 +454,19 @@ proc lay::wire4 {y x1 x2 {width 0.30}} {
     set half [expr {$width / 2.0}]
     rect m4 [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
 }
+
+# write the GDS and the .mag of the top cell; with MAGIC_DRC set, report magic's own rules first
+proc lay::finish {build name} {
+    select top cell
+    gds write [file join $build $name.gds]
+    save [file join $build $name.mag]
+    if {[info exists ::env(MAGIC_DRC)]} {
+        drc check
+        drc catchup
+        puts "magic drc: [drc list count total]"
+        foreach {why boxes} [drc listall why] {
+            puts "  $why: [llength $boxes] at [lrange $boxes 0 2]"
+        }
+    }
+    quit -noprompt
+}

@@ -724,15 +724,4 @@ lay::pin outn m3 $track(A,outn) [expr {$cell_top - 0.2}]
 lay::pin outp m3 $track(B,outp) [expr {$cell_top - 0.2}]
 lay::pin cmfb m3 $track(A,cmfb) [expr {$cell_top - 0.2}]
 
-select top cell
-gds write [file join $build lpf_cmfb.gds]
-save [file join $build lpf_cmfb.mag]
-if {[info exists env(MAGIC_DRC)]} {
-    drc check
-    drc catchup
-    puts "magic drc: [drc list count total]"
-    foreach {why boxes} [drc listall why] {
-        puts "  $why: [llength $boxes] at [lrange $boxes 0 2]"
-    }
-}
-quit -noprompt
+lay::finish $build lpf_cmfb

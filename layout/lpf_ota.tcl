@@ -802,15 +802,4 @@ lay::pin vbcm m3 $x_vbcm $y_channel
 lay::pin ibias m1 [lindex [bar_box MB1 ibias] 0] $y_ibias
 lay::pin pd m3 $x_pd [mid $y_pd $y_pd_track]
 
-select top cell
-gds write [file join $build lpf_ota.gds]
-save [file join $build lpf_ota.mag]
-if {[info exists env(MAGIC_DRC)]} {
-    drc check
-    drc catchup
-    puts "magic drc: [drc list count total]"
-    foreach {why boxes} [drc listall why] {
-        puts "  $why: [llength $boxes] at [lrange $boxes 0 2]"
-    }
-}
-quit -noprompt
+lay::finish $build lpf_ota
