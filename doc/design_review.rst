@@ -211,3 +211,31 @@ After gelric sized ``lpf_ota`` (cascodes at 0.8 um instead of the plan's 1 um, t
 Checked and holding, in the reviewer's runs: the extracted least gain over the swing is 75.26, 73.91, 75.81, 75.99 and 74.12 dB at the five corners, 73.77 dB at ss_hot and 3.135 V, and at least 73.77 dB at the nine crossings, with at least 85.5 deg of phase margin. With the kit's mismatch models (40 fixed seeds) the worst sample at ss_hot and 3.135 V gives 73.10 dB, and 72.95 dB with the bench's common-mode loop gain set to 1, the DC gain of the real switched-capacitor loop. The prediction of the least gain was 0.31 dB optimistic there, so the 2 dB guard holds both. vbnc raised by 50 mV gives 73.28 dB and by 100 mV 72.06 dB, against a one-sigma threshold spread of 2.4 mV for MN4. MN4 and MP3 read from their own tables agree with ngspice at their bias within 0.01 %, where the 10 um table was 13 % off in MN4's current. Two runs of ``gelric size``, one from an empty cache of device tables, give identical files. Sensitivities outside the specification: an output common mode 50 mV low gives 72.34 dB, and ibias 20 % high gives 71.78 dB at ss_hot and 3.135 V, under the 72 dB target. The plan gives no tolerance for the reference current. Not checked: settling, noise, the extracted fault run and mismatch at other corners. The cache of device tables was not cleared when the tables were built again; a build now clears it (``test_cap_build_at_tt_meets_the_kit_terms``).
 
 The review's figures are of the 0.8 um design. After it, the devices with fingers under 7 um were read from tables of their own size, which brought the predictions within 0.7 % of ngspice and moved gelric's choice to 1 um cascodes (commit dfa33a8). The extracted least gain is then 75.81 dB at ss_hot and 3.135 V. On that extracted netlist at ss_hot and 3.135 V, 40 fixed-seed mismatch samples with the bench's common-mode loop gain set to 1 gave 74.12 dB at the worst (mean 75.64 dB, sigma 0.45 dB), and ibias 10 % and 20 % high gave 74.91 dB and 73.69 dB, all above the 72 dB target (``ota_ac`` with the kit's mismatch sections and ``.option seed=1`` to ``40``, run once outside the repository at commit 20f331a). The vbnc and vbpc shifts were not repeated.
+
+Review of lpf_cmfb and its benches
+----------------------------------
+
+After ``lpf_cmfb``, the ``settle`` and ``startup`` benches and the fault ``cmfb_sense_crossed`` were built, a reviewer who had no part in them worked cases at ss_hot and at the cold corners on the extracted netlists of commit 39bdba4, with the benches' own decks changed one item at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - id
+     - case
+     - fix
+     - covered by
+   * - M1
+     - ``cmfb_sense_crossed`` fails ``settling`` only through the 1 % rule: with that rule set aside the crossed cell settles in 209.3 ns at ss_hot. With the step in the second period it passes (336.3 ns, the step 0.7 % short, the common mode at 0.71 V), and from the third period on it fails.
+     - The bench steps in the seventh period, and a test holds the step at the fifth period or later, so that a change of the bench cannot lose the fault unseen. The ``startup`` row also fails the crossed cell (30 periods, 1.55 V below vcm at ss_hot), but the fault entry names ``settling`` only.
+     - ``test_the_step_leaves_time_for_the_common_mode_loop`` in ``tests/test_settle_hand.py``.
+   * - M2
+     - With every switch of ``lpf_cmfb`` held off, ``settling`` still passes at ss_hot in 315.1 ns, 20 ns faster than the working cell, with the output common mode at 1.648 V.
+     - None in the bench, whose definition is locked. The ``startup`` row fails such a cell (30 periods, -1.63 V and +1.65 V).
+     - The ``startup`` row.
+   * - M3
+     - The page gave 28 dummy units (there are 24), an offset range that the crossing ff_cold_high exceeds (+5.3 mV, not in the page's table) and schematic settling 5 to 16 ns shorter (11 to 14 ns).
+     - The page is mended.
+     - ``doc/lpf_cmfb.rst``.
+
+Checked and holding, in the reviewer's runs: the phase window (6.500 to 6.990 us), the direction of the step, the bench's loads (C2 1.381 pF, C3 0.345 pF, 0.5 pF, each 10 % up at wcs and down at bcs in an AC run), the open hold switches (1e18 ohm instead of 1e13 moves settling by 0.06 ns), a dead OTA (pd high) reading 490 ns, and the time step (0.5 ns), the step at periods 4 and 10 and a 0.1 ns input edge, each within 0.08 ns at ss_hot. A 2 ns input edge adds 2.08 ns. Four more starts of the common-mode loop (outputs and cmfb at vdd, at vss, and one output at each rail with cmfb at mid-supply or at vdd) settled in 7 to 16 periods at ss_hot and ff_cold, none latched, and at a full +/-1.6 V differential output the offset stays within +/-4.3 mV. The patch exchanges vcm and vbcm on all eight p1 switches in both the schematic and the extracted layout. A single-pole OTA with a 44 ns time constant reads 399.3 ns against 405.3 ns to come within 160 uV of its final value, because the band is taken around the value at the end of the phase, as the row defines it.

@@ -72,7 +72,7 @@ The capacitance on ``cmfb`` is mostly the gates of the two folding sinks, 300.6 
 
 The switches are of the smallest size, because the time constants with Cr are under 1.5 ns at every corner (the resistance of each gate from an operating point per corner, ``[notes]`` of the sizes file). The output-side plates see the output swing and vcm, at mid-supply, so their switches are transmission gates. The gate-side plates stay near 0.82 V, where an NMOS conducts well.
 
-The charge that the switches leave on the floating plates sets the output common-mode offset. The gate to vcm opens on p1 and the switch to vbcm 5 ns later on p1d, so the last switch to open on Cr finds its other plate floating. With that switch an NMOS alone, the extracted cell settled 7.3 mV above vcm at ff_cold, because the wiring on rop (50 fF) and rgp (39 fF) still took part of its channel charge. With Cs of 6 and Cr of 2 units it had been 10.3 mV. A PMOS on p1db beside the NMOS, barely on at 0.82 V, takes back the overlap charge of the NMOS, which brought the offset to -3.5 mV to +5.1 mV over the corners and the crossings (tables below). These figures are from ``startup`` runs on extracted netlists of this cell and ``lpf_ota``.
+The charge that the switches leave on the floating plates sets the output common-mode offset. The gate to vcm opens on p1 and the switch to vbcm 5 ns later on p1d, so the last switch to open on Cr finds its other plate floating. With that switch an NMOS alone, the extracted cell settled 7.3 mV above vcm at ff_cold, because the wiring on rop (50 fF) and rgp (39 fF) still took part of its channel charge. With Cs of 6 and Cr of 2 units it had been 10.3 mV. A PMOS on p1db beside the NMOS, barely on at 0.82 V, takes back the overlap charge of the NMOS, which brought the offset to -3.5 mV to +5.1 mV over the corners and the crossings in the tables below. The crossing ff_cold_high (ff, -40 C, 3.465 V, bcs), not in those tables, gave +5.2 mV and +5.3 mV in the review of commit 39bdba4 (design review M3). These figures are from ``startup`` runs on extracted netlists of this cell and ``lpf_ota``.
 
 Operating point
 ---------------
@@ -84,7 +84,7 @@ Layout
 
 ``make layout`` runs ``layout/lpf_cmfb.tcl`` in Magic and writes ``build/lpf_cmfb.gds``. The cell is 41.98 um by 64.15 um, 2693 um2, drawn about a vertical axis at x = 0 with the p half on the right and the n half mirrored to the left.
 
-The 24 capacitor units share one common-centroid array of four columns and six rows, with a ring of 28 dummy units whose plates are both tied to vss. Each group fills quads that are point-symmetric about the array's centre, and the mirror about the axis exchanges the p and n groups, so each group's centroid is at the centre. The array is generated from the counts, and the generator refuses counts that do not fit this arrangement. The sense top plates are joined on TopMetal1. The bottom plates reach metal3 tracks in two channels between the columns through short metal4 stubs, with Via4 0.85 um from the MIM. Each half has its own buses, and the tracks of a mirrored pair cross over at the axis where the halves join, so that mirrored nets see the same neighbours.
+The 24 capacitor units share one common-centroid array of four columns and six rows, with a ring of 24 dummy units whose plates are both tied to vss. Each group fills quads that are point-symmetric about the array's centre, and the mirror about the axis exchanges the p and n groups, so each group's centroid is at the centre. The array is generated from the counts, and the generator refuses counts that do not fit this arrangement. The sense top plates are joined on TopMetal1. The bottom plates reach metal3 tracks in two channels between the columns through short metal4 stubs, with Via4 0.85 um from the MIM. Each half has its own buses, and the tracks of a mirrored pair cross over at the axis where the halves join, so that mirrored nets see the same neighbours.
 
 The PMOS switches sit in one row on the axis, in an n-well with an n-tap ring on vdd, with MBP outermost. The NMOS switches of each half sit in their own p-tap ring beyond the channel tracks, and an outer p-tap ring on vss surrounds the cell. The outputs and ``cmfb`` leave at the top edge on metal3, the references and the six phases at the bottom edge. The net that each p1 switch returns to is set in two lines at the top of the generator (``level_out`` and ``level_gate``), which the fault ``cmfb_sense_crossed`` exchanges.
 
@@ -161,7 +161,7 @@ On the extracted netlists of both cells, in ``signoff run signoff/lpf.toml`` at 
      - 17 / 13
      - -3.02 / -2.95
 
-``settling`` holds at every corner with at least 64 ns to spare, and the worst start-up takes 17 of the 24 periods that the ``startup`` row allows. The step ends 0.017 % short of 1.6 V, the error of the OTA's finite gain. On the schematic netlists (``python3 -m gelric run settle`` and ``startup``, same commit) the settling times are 5 to 16 ns shorter and the start-up takes up to 19 periods (fs_hot).
+``settling`` holds at every corner with at least 64 ns to spare, and the worst start-up takes 17 of the 24 periods that the ``startup`` row allows. The step ends 0.017 % short of 1.6 V, the error of the OTA's finite gain. On the schematic netlists (``python3 -m gelric run settle`` and ``startup`` at commit f253689, the same design) the settling times are 11 to 14 ns shorter (268.2 ns at tt, 321.1 ns at ss_hot) and the start-up takes up to 19 periods (fs_hot).
 
 The settling time was also compared with a hand calculation at tt on the schematic netlists (``tests/test_settle_hand.py``). The output first kicks 0.59 V the wrong way through the capacitors, then slews at 15.4 V/us (measured between -0.4 and +0.4 V) to within slew rate times tau of the end, and settles with tau = 15.1 ns from the closed-loop edge of the network at 10.5 MHz (``tests/cases/settle_ac.sp``). That gives 238 ns against the bench's 257 ns, and the test requires the two to agree within a third.
 
@@ -210,6 +210,8 @@ Crossings
      - +4.64
 
 Every crossing holds the 400 ns of the specification and the project's start-up row, so none is kept as a row.
+
+``settling`` does not show that the feedback works. With every switch of this cell held off the bench still settled in 315.1 ns at ss_hot (design review M2, commit 39bdba4), 20 ns faster than the working cell, because the output common mode stays where the bench's ideal start put it for the few periods of the run. The ``startup`` row is what fails such a cell (30 periods, the outputs at the rails).
 
 With the 83 fF of n-well under the input pair added from the tail to vss in a copy of the extracted OTA, which extraction leaves out, ``settle`` gave 281.1 ns at tt and 335.7 ns at ss_hot (``python3 -m gelric run settle`` on that copy at commit 5877c1f), against 281.1 ns and 335.5 ns without it.
 

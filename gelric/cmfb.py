@@ -118,7 +118,8 @@ def size(ota_sizes, targets, values, folder=tables.FOLDER, runs="build/run"):
     unit = lookup.cap("tt", Path(folder)).capacitance(side, side)
     sense, refresh = counts(unit, gate, values["division"], values["refresh"])
     taus = refresh_time_constants(values, refresh * unit, ota_sizes, targets, folder, runs)
-    if (slow := max(taus, key=taus.get)) and taus[slow] > values["refresh_tau_ns"]:
+    slow = max(taus, key=taus.get)
+    if taus[slow] > values["refresh_tau_ns"]:
         raise CmfbError(f"the {slow} switch charges Cr with a time constant of {taus[slow]:.2f} ns, "
                         f"over {values['refresh_tau_ns']:g} ns; widen it")
 

@@ -47,3 +47,13 @@ def test_settling_agrees_with_slew_and_loop_bandwidth(runs):
     print(f"settle {measured:.1f} ns, estimate {estimate * 1e9:.1f} ns from {slew / 1e6:.2f} V/us, "
           f"tau {tau * 1e9:.2f} ns and a kick to {vod[kick]:.3f} V")
     assert 0.75 < ratio < 1.33
+
+
+def test_the_step_leaves_time_for_the_common_mode_loop():
+    """A crossed common-mode loop needs a few periods to pull the outputs down; with the step in the second
+    period its step still ends within 1 %, so the fault would pass the settling row."""
+    values = {}
+    for line in (ROOT / "benches/settle.sp").read_text().splitlines():
+        if line.startswith(".param"):
+            values |= dict(pair.split("=") for pair in line.split()[1:])
+    assert spice.number(values["tstep"]) / spice.number(values["period"]) >= 4.5
