@@ -7,13 +7,14 @@ BUILD_DIR ?= build
 
 .PHONY: schematic netlist tables sizes rebuilt layout views design test signoff
 
-# only the device sizes of the drawn sheet are rewritten, in place
 CELLS := lpf_ota lpf_cmfb
 
+# only the device sizes of the drawn sheets are rewritten, in place
 schematic:
-	$(PYTHON) -m gelric write --template $(XSCHEM_DIR)/lpf_ota.sch --folder $(XSCHEM_DIR)
-	$(PYTHON) -m gelric write --sizes design/lpf_cmfb.sizes.toml --template $(XSCHEM_DIR)/lpf_cmfb.sch \
-	  --folder $(XSCHEM_DIR)
+	for cell in $(CELLS); do \
+	  $(PYTHON) -m gelric write --sizes design/$$cell.sizes.toml --template $(XSCHEM_DIR)/$$cell.sch \
+	    --folder $(XSCHEM_DIR) || exit 1; \
+	done
 
 netlist: $(CELLS:%=$(BUILD_DIR)/%.spice)
 

@@ -15,7 +15,7 @@ SIZE_KEYS = ("w", "l", "ng")
 CAPACITOR_KEYS = ("w", "l", "m")
 
 # any transistor or capacitor symbol, of the kit or of xschem's own library
-MOS_SYMBOL = re.compile(r"([np]mos[^/]*|cap[^/]*|capa[^/]*)\.sym$")
+DEVICE_SYMBOL = re.compile(r"([np]mos|cap)[^/]*\.sym$")
 INSTANCE = re.compile(r"C \{(?P<symbol>(?:[^\\}]|\\.)*)\}\s+(?:\S+\s+){4}\{(?P<attributes>(?:[^\\}]|\\.)*)\}\s*\Z",
                       re.DOTALL)
 
@@ -103,7 +103,7 @@ def _instances(text, template, cell):
                                  "C {symbol} x y rotation flip {attributes}")
         spans = _attributes(match["attributes"], match.start("attributes"))
         name = [text[first:last] for first, last in spans.get("name", ())]
-        if MOS_SYMBOL.search(match["symbol"]) or set(name) & names:
+        if DEVICE_SYMBOL.search(match["symbol"]) or set(name) & names:
             instances.append((_line(text, start), match["symbol"], name, spans))
     return instances
 

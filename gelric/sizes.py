@@ -10,8 +10,6 @@ TRANSISTOR_KEYS = ("w", "l", "ng")
 CAPACITOR_KEYS = ("w", "l", "units")
 # what the sizing tool notes beside a size, read by nothing else
 NOTE_KEYS = ("gm_id", "id_ua")
-# kept for the readers of the OTA's sizes
-SIZE_KEYS = TRANSISTOR_KEYS
 
 
 class SizesError(ValueError):

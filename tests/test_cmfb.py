@@ -3,11 +3,19 @@ from pathlib import Path
 
 import pytest
 
-from gelric import cmfb, corners, sizes, sizing, spice
+from gelric import cmfb, corners, oppoint, sizes, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT = 24.64e-15
 GATE = 300e-15
+
+
+def ota_with_cmfb_driven(tie):
+    """The ota_ac circuit whose common-mode loop reaches cmfb only through the element tie (from cmfbh to cmfb),
+    with an AC current into cmfb."""
+    deck = oppoint.circuit(ROOT / "benches/ota_ac.sp").replace("bcm cmfb 0 v = ", "bcm cmfbh 0 v = ")
+    assert "bcm cmfbh 0 v = " in deck, "the ota_ac bench no longer drives cmfb from bcm"
+    return deck + f"{tie}\nicm 0 cmfb dc 0 ac 1\n"
 
 
 def share(sense, gate=GATE):
@@ -108,9 +116,8 @@ def test_gate_capacitance_meets_ngspice(design, tmp_path):
     """The capacitance gelric puts on cmfb against an AC run of the OTA with its common mode held."""
     ota, targets, values = design
     predicted, _, _ = cmfb.gate_capacitance(ota, targets)
-    deck = (ROOT / "benches/ota_ac.sp").read_text().split(".control")[0]
-    deck = deck.replace("bcm cmfb 0 v = ", "bcm cmfbh 0 v = ")
-    deck += ("rcm cmfbh cmfb 1e9\nicm 0 cmfb dc 0 ac 1\n.control\nop\nac lin 3 1meg 3meg\n"
+    deck = ota_with_cmfb_driven("rcm cmfbh cmfb 1e9")
+    deck += (".control\nop\nac lin 3 1meg 3meg\n"
              "let farads = imag(1/v(cmfb))/(2*pi*frequency)\nlet gate_ff = 1e15*real(farads[1])\nprint gate_ff\n.endc\n.end\n")
     text = spice.bench_text(deck, (ROOT / "build/lpf_ota.spice").read_text(), corners.load()["tt"], tmp_path / "ac")
     simulated = spice.values(text)["gate_ff"] * 1e-15
@@ -142,10 +149,9 @@ def test_common_mode_gain_meets_ngspice(design, tmp_path):
     ota, targets, values = design
     result = cmfb.size(ota, targets, values, runs=tmp_path / "size")
     predicted = result["notes"]["loop_gain_db"] - 20 * math.log10(result["notes"]["division"])
-    deck = (ROOT / "benches/ota_ac.sp").read_text().split(".control")[0]
-    deck = deck.replace("bcm cmfb 0 v = ", "bcm cmfbh 0 v = ")
     # the inductor closes the loop at dc and opens it at 1 Hz
-    deck += ("lcm cmfbh cmfb 1e9\nicm 0 cmfb dc 0 ac 1\n.control\nop\nac dec 1 1 10\n"
+    deck = ota_with_cmfb_driven("lcm cmfbh cmfb 1e9")
+    deck += (".control\nop\nac dec 1 1 10\n"
              "let common_db = db(((v(obp) + v(obn))/2)/v(cmfb))\nlet gain_db = real(common_db[0])\nprint gain_db\n"
              ".endc\n.end\n")
     text = spice.bench_text(deck, (ROOT / "build/lpf_ota.spice").read_text(), corners.load()["tt"], tmp_path / "ac")

@@ -120,3 +120,11 @@ def test_unknown_cell_is_refused(tmp_path):
     path.write_text(DESIGN.read_text().replace('cell = "lpf_cmfb"', 'cell = "nokit_cell"'))
     with pytest.raises(sizes.SizesError, match="no cell 'nokit_cell'"):
         sizes.load(path)
+
+
+def test_a_stray_capacitor_is_refused(tmp_path):
+    template = tmp_path / "lpf_cmfb.sch"
+    template.write_text(SHEET.read_text() + "C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CX1\nmodel=cap_cmim\nw=4u\nl=4u\n"
+                        "m=1\nspiceprefix=X\n}\n")
+    with pytest.raises(schematic.SchematicError, match="CX1 is not a device of lpf_cmfb"):
+        schematic.sized_text(sizes.load(DESIGN), template)
