@@ -56,6 +56,7 @@ design: tables netlist
 	$(PYTHON) -m gelric run ota_ac
 	$(PYTHON) -m gelric run settle
 	$(PYTHON) -m gelric run startup
+	$(PYTHON) -m gelric run hold
 
 test: netlist tables
 	$(PYTHON) -m pytest -q tests

@@ -15,15 +15,16 @@ vcmi vcmi 0 {vcmi}
 vpd pd 0 0
 ib vdd ibias 2u
 xota vdd vss inp inn outp outn cmfb vbcm ibias pd lpf_ota
-xcmfb vdd vss outp outn cmfb vcm vbcm p1 p1b p1d p1db p2 p2b lpf_cmfb
+xcmfb vdd vss outp outn cmfb vcm vbcm p1 p1b p1d p1db p2d p2db lpf_cmfb
 
-* phases of 490 ns, 10 ns apart, 2 ns edges; p1 is high at the start, p1d and p1db 5 ns behind it
+* phases of 490 ns, 10 ns apart, 2 ns edges; p1 is high at the start, the delayed phases 5 ns behind their own
 vp1 p1 0 pulse({vdd} 0 {period/2 - 10n} 2n 2n {period/2 + 8n} {period})
 vp1b p1b 0 pulse(0 {vdd} {period/2 - 10n} 2n 2n {period/2 + 8n} {period})
 vp1d p1d 0 pulse({vdd} 0 {period/2 - 5n} 2n 2n {period/2 + 8n} {period})
 vp1db p1db 0 pulse(0 {vdd} {period/2 - 5n} 2n 2n {period/2 + 8n} {period})
 vp2 p2 0 pulse(0 {vdd} {period/2} 2n 2n {period/2 - 12n} {period})
-vp2b p2b 0 pulse({vdd} 0 {period/2} 2n 2n {period/2 - 12n} {period})
+vp2d p2d 0 pulse(0 {vdd} {period/2 + 5n} 2n 2n {period/2 - 12n} {period})
+vp2db p2db 0 pulse({vdd} 0 {period/2 + 5n} 2n 2n {period/2 - 12n} {period})
 
 * the inputs step at the start of the p2 at tstep, so that the output goes from -swing to +swing
 va ina 0 pwl(0 {vcm + swing/2} {tstep} {vcm + swing/2} {tstep + 1n} {vcm - swing/2})

@@ -3,6 +3,7 @@ startup: the output common mode of lpf_ota with lpf_cmfb from outputs held at a 
 .param nin=54 ntrim=8 nload=14 wload=18.21u
 .param side=0
 .csparam first={period - 11n}
+.csparam first_p1={period/2 - 11n}
 .csparam cycle={period}
 .csparam count={periods}
 
@@ -13,14 +14,15 @@ vcmi vcmi 0 {vcmi}
 vpd pd 0 0
 ib vdd ibias 2u
 xota vdd vss inp inn outp outn cmfb vbcm ibias pd lpf_ota
-xcmfb vdd vss outp outn cmfb vcm vbcm p1 p1b p1d p1db p2 p2b lpf_cmfb
+xcmfb vdd vss outp outn cmfb vcm vbcm p1 p1b p1d p1db p2d p2db lpf_cmfb
 
 vp1 p1 0 pulse({vdd} 0 {period/2 - 10n} 2n 2n {period/2 + 8n} {period})
 vp1b p1b 0 pulse(0 {vdd} {period/2 - 10n} 2n 2n {period/2 + 8n} {period})
 vp1d p1d 0 pulse({vdd} 0 {period/2 - 5n} 2n 2n {period/2 + 8n} {period})
 vp1db p1db 0 pulse(0 {vdd} {period/2 - 5n} 2n 2n {period/2 + 8n} {period})
 vp2 p2 0 pulse(0 {vdd} {period/2} 2n 2n {period/2 - 12n} {period})
-vp2b p2b 0 pulse({vdd} 0 {period/2} 2n 2n {period/2 - 12n} {period})
+vp2d p2d 0 pulse(0 {vdd} {period/2 + 5n} 2n 2n {period/2 - 12n} {period})
+vp2db p2db 0 pulse({vdd} 0 {period/2 + 5n} 2n 2n {period/2 - 12n} {period})
 
 * the settle bench's network with its input held at vcm
 xcina topa vcm cap_cmim w=4u l=4u m={nin}
@@ -66,7 +68,9 @@ end
 let startup_first = first
 let startup_period = cycle
 let startup_band = 0.01
+let startup_first_p1 = first_p1
 print startup_first
+print startup_first_p1
 print startup_period
 print startup_band
 .endc

@@ -26,7 +26,7 @@ Commands
      - the w, l and ng of every transistor and the w, l and m of every capacitor in the sheet, nothing else
    * - ``python3 -m gelric run BENCH``
      - ``build/lpf_ota.spice`` and ``build/lpf_cmfb.spice`` (``--netlist`` for others, such as the extracted ones)
-     - the figures of ``ota_ac``, ``settle`` or ``startup`` at the five corners (``--corner`` for crossings), with the records measured as the sign-off's post step does
+     - the figures of ``ota_ac``, ``settle``, ``startup`` or ``hold`` at the five corners (``--corner`` for crossings), with the records measured as the sign-off's post step does
    * - ``python3 -m gelric op``
      - ``build/lpf_ota.spice``
      - the operating point of every OTA device

@@ -7,14 +7,16 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import corners, settle, spice, startup
+from . import corners, hold, settle, spice, startup
 
-BENCHES = ("ota_ac", "settle", "startup")
+BENCHES = ("ota_ac", "settle", "startup", "hold")
 FIGURES = {"ota_ac": ("gain_db", "gain_mid_db", "pm_deg", "ugf_mhz", "gbw_mhz"),
            "settle": ("settle_ns", "step_v", "vocm_v"),
-           "startup": ("periods", "periods_vss", "periods_vdd", "deviation_vss_mv", "deviation_vdd_mv")}
+           "startup": ("periods", "periods_vss", "periods_vdd", "deviation_vss_mv", "deviation_vdd_mv", "deviation_p1_vss_mv",
+                       "deviation_p1_vdd_mv"),
+           "hold": ("hold_uv",) + tuple(f"move_{name}_uv" for name in hold.LEVELS)}
 # the measurement that reads a bench's records, as the sign-off's post step runs it
-POST = {"settle": settle.measure_folder, "startup": startup.measure_folder}
+POST = {"settle": settle.measure_folder, "startup": startup.measure_folder, "hold": hold.measure_folder}
 
 
 def one(bench, cells_text, corner, folder):

@@ -9,7 +9,7 @@ from .settle import RecordError, log_values, record, run_folder
 
 RECORDS = {"vss": "startup_0", "vdd": "startup_1"}
 LOG = "run.log"
-LOG_NAMES = ("startup_first", "startup_period", "startup_band")
+LOG_NAMES = ("startup_first", "startup_first_p1", "startup_period", "startup_band")
 LEAST_SAMPLES = 5
 
 
@@ -49,13 +49,14 @@ def periods(time, deviation, first, period, band):
 def measure_folder(folder):
     folder = Path(folder)
     found = log_values(folder / LOG, LOG_NAMES)
-    first, period, band = (found[name] for name in LOG_NAMES)
+    first, first_p1, period, band = (found[name] for name in LOG_NAMES)
 
     figures = {}
     for side, name in RECORDS.items():
         time, deviation = record(folder / name, 1)
         figures[f"periods_{side}"] = periods(time, deviation, first, period, band)
         figures[f"deviation_{side}_mv"] = samples(time, deviation, first, period)[-1] * 1e3
+        figures[f"deviation_p1_{side}_mv"] = samples(time, deviation, first_p1, period)[-1] * 1e3
     figures["periods"] = max(figures["periods_vss"], figures["periods_vdd"])
     return figures
 
@@ -64,7 +65,7 @@ def main(arguments=None):
     figures = run_folder("gelric.startup", measure_folder, arguments)
     for name in ("periods_vss", "periods_vdd", "periods"):
         print(f"{name} = {figures[name]}")
-    for name in ("deviation_vss_mv", "deviation_vdd_mv"):
+    for name in ("deviation_vss_mv", "deviation_vdd_mv", "deviation_p1_vss_mv", "deviation_p1_vdd_mv"):
         print(f"{name} = {figures[name]:.6g}")
 
 if __name__ == "__main__":

@@ -76,7 +76,7 @@ class Capacitor:
 
 CAP = "cap_cmim"
 
-CMFB_PORTS = ("vdd", "vss", "outp", "outn", "cmfb", "vcm", "vbcm", "p1", "p1b", "p1d", "p1db", "p2", "p2b")
+CMFB_PORTS = ("vdd", "vss", "outp", "outn", "cmfb", "vcm", "vbcm", "p1", "p1b", "p1d", "p1db", "p2d", "p2db")
 
 CMFB_CAPACITORS = (
     Capacitor("CSp", "cmfb", "outp", "sense"),
@@ -86,22 +86,24 @@ CMFB_CAPACITORS = (
 )
 
 # the gate to vbcm opens on the delayed phase, after the gate to vcm, so that its charge lands on a floating Cr;
-# its pmos, barely on at vbcm, takes back the overlap charge of the nmos
+# its pmos, barely on at vbcm, takes back the overlap charge of the nmos. The gates to the output and to cmfb
+# work on p2d, so that they open after the filter's virtual-ground switches; opened with them, their charge
+# moved a held output in proportion to its level.
 CMFB_DEVICES = (
     Device("MVNp", NMOS, "rop", "p1", "vcm", "vss", "refresh to vcm"),
     Device("MVPp", PMOS, "vcm", "p1b", "rop", "vdd", "refresh to vcm"),
-    Device("MONp", NMOS, "outp", "p2", "rop", "vss", "refresh to output"),
-    Device("MOPp", PMOS, "rop", "p2b", "outp", "vdd", "refresh to output"),
+    Device("MONp", NMOS, "outp", "p2d", "rop", "vss", "refresh to output"),
+    Device("MOPp", PMOS, "rop", "p2db", "outp", "vdd", "refresh to output"),
     Device("MBNp", NMOS, "rgp", "p1d", "vbcm", "vss", "refresh to vbcm"),
     Device("MBPp", PMOS, "vbcm", "p1db", "rgp", "vdd", "refresh to vbcm"),
-    Device("MFp", NMOS, "cmfb", "p2", "rgp", "vss", "refresh to cmfb"),
+    Device("MFp", NMOS, "cmfb", "p2d", "rgp", "vss", "refresh to cmfb"),
     Device("MVNn", NMOS, "ron", "p1", "vcm", "vss", "refresh to vcm"),
     Device("MVPn", PMOS, "vcm", "p1b", "ron", "vdd", "refresh to vcm"),
-    Device("MONn", NMOS, "outn", "p2", "ron", "vss", "refresh to output"),
-    Device("MOPn", PMOS, "ron", "p2b", "outn", "vdd", "refresh to output"),
+    Device("MONn", NMOS, "outn", "p2d", "ron", "vss", "refresh to output"),
+    Device("MOPn", PMOS, "ron", "p2db", "outn", "vdd", "refresh to output"),
     Device("MBNn", NMOS, "rgn", "p1d", "vbcm", "vss", "refresh to vbcm"),
     Device("MBPn", PMOS, "vbcm", "p1db", "rgn", "vdd", "refresh to vbcm"),
-    Device("MFn", NMOS, "cmfb", "p2", "rgn", "vss", "refresh to cmfb"),
+    Device("MFn", NMOS, "cmfb", "p2d", "rgn", "vss", "refresh to cmfb"),
 )
 
 

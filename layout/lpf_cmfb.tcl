@@ -141,11 +141,11 @@ foreach net $channel_nets {set track(B,$mirrored($net)) [expr {-$track(A,$net)}]
 # switches: drain, gate and source of the p half; the n half mirrors it
 set switch_nets [list \
     MVN [list rop p1 $level_out] \
-    MON [list rop p2 outp] \
+    MON [list rop p2d outp] \
     MBN [list rgp p1d $level_gate] \
-    MF [list rgp p2 cmfb] \
+    MF [list rgp p2d cmfb] \
     MVP [list rop p1b $level_out] \
-    MOP [list rop p2b outp] \
+    MOP [list rop p2db outp] \
     MBP [list rgp p1db $level_gate]]
 array set kind {MVN n MON n MBN n MF n MVP p MOP p MBP p}
 foreach {name nets} $switch_nets {
@@ -261,7 +261,7 @@ set nmos_p [concat $nmos_p [segments [list [oriented MBN $level_gate rgp] [orien
 set pmos_well_right [expr {$pmos_right + $ring_gap + $ring_width + $well_margin}]
 set tracks_right [expr {$channel_x(B) + $track_span / 2.0}]
 # the ports come down between the well and the nmos ring, the most on the right
-set ports_right [list vcm vbcm p2 p2b p1d]
+set ports_right [list vcm vbcm p2d p2db p1d]
 set ports_left [list vcm vbcm p1 p1b p1db]
 set port_count [expr {max([llength $ports_right], [llength $ports_left])}]
 set ports_end [expr {$pmos_well_right + 0.5 + 0.6 * ($port_count - 1) + 0.5}]
@@ -271,7 +271,7 @@ set nmos_p [laid $nmos_p $nmos_start]
 set nmos_n [mirror_segments $nmos_p]
 
 # y placement, bottom up
-set clocks {p1 p1d p2 p1b p2b p1db}
+set clocks {p1 p1d p2d p1b p2db p1db}
 set outer_bottom 0.0
 set index 0
 foreach net $clocks {
@@ -681,7 +681,7 @@ foreach net $buses {
 # both sides, so that the outputs see the same of them, and are labelled on one
 set free_left [expr {[lindex $pmos_ring 2] + $well_margin + 0.5}]
 set free_right [expr {[lindex $nmos_ring(p) 0] - 0.5}]
-set labelled [dict create 1 {vbcm p2 p2b p1d} -1 {vcm p1 p1b p1db}]
+set labelled [dict create 1 {vbcm p2d p2db p1d} -1 {vcm p1 p1b p1db}]
 if {$free_right - $free_left < 0.6 * ($port_count - 1) - 0.01} {error "no room for the ports under the buses"}
 foreach names [list $ports_right $ports_left] sign {1 -1} {
     set index 0

@@ -41,6 +41,13 @@ def test_a_tie_takes_the_fewer_refresh_units():
     assert cmfb.counts(UNIT, GATE, share(8), 8 / 11)[1] == 2
 
 
+@pytest.mark.parametrize("sense", [2, 8])
+def test_refresh_units_reach_twice_the_sense_units_and_stop_there(sense):
+    # a share of 1/3 wants 2 Cs, a share of 1/4 wants 3 Cs
+    assert cmfb.counts(UNIT, GATE, share(sense), 1 / 3) == (sense, 2 * sense)
+    assert cmfb.counts(UNIT, GATE, share(sense), 1 / 4) == (sense, 2 * sense)
+
+
 def test_targets_without_the_section_are_refused(tmp_path):
     text = (ROOT / "design/lpf.toml").read_text()
     path = tmp_path / "lpf.toml"
@@ -72,6 +79,8 @@ def test_committed_targets_load():
 
 @pytest.mark.parametrize("replace, drop, message", [
     (("division = 0.55", "division = 1.0"), None, "cmfb.division is 1, a share must be under 1"),
+    (("refresh = 0.65", "refresh = 1.0"), None, "cmfb.refresh is 1, a share must be under 1"),
+    (("refresh = 0.65", "refresh = 1.5"), None, "cmfb.refresh is 1.5, a share must be under 1"),
     (("refresh = 0.65", "refresh = 0"), None, "cmfb.refresh must be a positive number"),
     (("refresh = 0.65", "refresh = true"), None, "cmfb.refresh must be a positive number"),
     (("refresh = 0.65", "refresh = nan"), None, "cmfb.refresh must be a positive number"),
@@ -84,8 +93,10 @@ def test_bad_targets_are_refused(tmp_path, replace, drop, message):
         cmfb.load_targets(write_targets(tmp_path, replace, drop))
 
 
-def test_division_just_inside_is_accepted(tmp_path):
-    assert cmfb.load_targets(write_targets(tmp_path, ("division = 0.55", "division = 0.999")))["division"] == 0.999
+@pytest.mark.parametrize("key, committed", [("division", "0.55"), ("refresh", "0.65")])
+def test_a_share_just_under_one_is_accepted(tmp_path, key, committed):
+    path = write_targets(tmp_path, (f"{key} = {committed}", f"{key} = 0.999"))
+    assert cmfb.load_targets(path)[key] == 0.999
 
 
 @pytest.fixture(scope="module")
@@ -110,6 +121,51 @@ def test_time_constant_limit_just_past_and_just_inside(design, tmp_path):
     with pytest.raises(cmfb.CmfbError, match="charges Cr with a time constant"):
         cmfb.size(ota, targets, values | {"refresh_tau_ns": worst * 0.999}, runs=tmp_path)
     assert cmfb.size(ota, targets, values | {"refresh_tau_ns": worst * 1.001}, runs=tmp_path)["sizes"]["CRp"]["units"] == 4
+
+
+def test_time_constants_are_the_greatest_over_the_levels_and_the_corners(design, tmp_path):
+    ota, targets, values = design
+    found = cmfb.refresh_time_constants(values, 4 * UNIT, ota, targets, runs=tmp_path / "found")
+    outputs = [targets.vcm + factor * targets.swing for factor in cmfb.SWING]
+    to_vcm, to_output = [], []
+    for corner in corners.load().values():
+        gates, _ = cmfb.on_resistances(values, corner, {"gate": [targets.vcm] + outputs, "vbcm": 0.82},
+                                       tmp_path / corner.name)
+        to_vcm.append(gates[0])
+        to_output += gates[1:]
+    print(f"gate to the output: {', '.join(f'{resistance:.0f}' for resistance in to_output)} ohm")
+    # within ngspice's reltol
+    assert found["vcm"] == pytest.approx(max(to_vcm) * 4 * UNIT * 1e9, rel=1e-4)
+    assert found["output"] == pytest.approx(max(to_output) * 4 * UNIT * 1e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("slow_level, slow_corner", [(0, -1), (-1, 0), (1, 2)],
+                         ids=["low_level_last_corner", "high_level_first_corner", "inside"])
+def test_output_time_constant_is_the_slowest_level_at_the_slowest_corner(monkeypatch, slow_level, slow_corner):
+    targets = sizing.load_targets(ROOT / "design/lpf.toml")
+    values = cmfb.load_targets(ROOT / "design/lpf.toml")
+    names = list(corners.load())
+
+    def on_resistances(switches, corner, levels, folder):
+        outputs = [6e3 + 2e3 * (corner.name == names[slow_corner])] * len(cmfb.SWING)
+        outputs[slow_level] += 1e3
+        return [4e3] + outputs, 3e3
+
+    monkeypatch.setattr(sizing, "Circuit", lambda *arguments: None)
+    monkeypatch.setattr(sizing, "bias_point", lambda circuit, ibias: {"vbcm": 0.82})
+    monkeypatch.setattr(cmfb, "on_resistances", on_resistances)
+    found = cmfb.refresh_time_constants(values, 4 * UNIT, {}, targets)
+    assert found["output"] == pytest.approx(9e3 * 4 * UNIT * 1e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("refresh", [0.8, 0.4])
+def test_refresh_note_is_cs_over_cs_and_cr(design, tmp_path, refresh):
+    ota, targets, values = design
+    # the time constant limit is not under test here
+    result = cmfb.size(ota, targets, values | {"refresh": refresh, "refresh_tau_ns": 100.0}, runs=tmp_path)
+    sense, refresh_units = result["sizes"]["CSp"]["units"], result["sizes"]["CRp"]["units"]
+    assert sense != refresh_units, "equal counts cannot tell Cs/(Cs + Cr) from Cr/(Cs + Cr)"
+    assert result["notes"]["refresh"] == pytest.approx(sense / (sense + refresh_units), rel=1e-12)
 
 
 def test_gate_capacitance_meets_ngspice(design, tmp_path):

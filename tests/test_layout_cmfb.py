@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 DESIGN = ROOT / "design/lpf_cmfb.sizes.toml"
 PORTS = list(CMFB_PORTS)
-CLOCKS = ["p1", "p1b", "p1d", "p1db", "p2", "p2b"]
+CLOCKS = ["p1", "p1b", "p1d", "p1db", "p2d", "p2db"]
 METALS = {8: "metal1", 10: "metal2", 30: "metal3", 50: "metal4", 67: "metal5", 126: "topmetal1"}
 # GDS layers of the wiring from metal1 up to TopMetal1, bottom up
 STACK = [("metal1", 8), ("via1", 19), ("metal2", 10), ("via2", 29), ("metal3", 30), ("via3", 49), ("metal4", 50),

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIRST, PERIOD, BAND = 0.99e-6, 1e-6, 0.01
 TIME = np.arange(4001) * 10e-9
 LAST = 99 + 39 * 100
-LOG = "startup_first = 9.9e-07\nstartup_period = 1e-06\nstartup_band = 0.01\n"
+LOG = "startup_first = 9.9e-07\nstartup_first_p1 = 4.9e-07\nstartup_period = 1e-06\nstartup_band = 0.01\n"
 
 
 def geometric(ratio, sign=1, start=1.6):
@@ -165,6 +165,9 @@ def test_folder_takes_the_slower_start(tmp_path, vss_ratio, vdd_ratio):
     assert figures["periods"] == 18
     assert figures["deviation_vss_mv"] == pytest.approx(-1.6e3 * vss_ratio ** 39, rel=1e-6)
     assert figures["deviation_vdd_mv"] == pytest.approx(1.6e3 * vdd_ratio ** 39, rel=1e-6)
+    # the last end of p1 comes half a period before the last end of p2
+    assert figures["deviation_p1_vss_mv"] == pytest.approx(-1.6e3 * vss_ratio ** 38.5, rel=1e-6)
+    assert figures["deviation_p1_vdd_mv"] == pytest.approx(1.6e3 * vdd_ratio ** 38.5, rel=1e-6)
 
 
 @pytest.mark.parametrize("missing", ["startup_0", "startup_1"])
@@ -199,7 +202,7 @@ def test_file_whose_time_does_not_increase_is_refused(tmp_path):
         startup.measure_folder(folder_with(tmp_path, vss=wrdata(time, geometric(0.75))))
 
 
-@pytest.mark.parametrize("name", ["startup_first", "startup_period", "startup_band"])
+@pytest.mark.parametrize("name", ["startup_first", "startup_first_p1", "startup_period", "startup_band"])
 def test_missing_or_repeated_log_line_is_refused(tmp_path, name):
     line = next(line for line in LOG.splitlines() if line.startswith(name))
     with pytest.raises(startup.RecordError, match=f"does not print {name}"):
@@ -228,7 +231,8 @@ def test_main_prints_the_figures(tmp_path):
     done = run_main(folder_with(tmp_path, geometric(0.6, -1), geometric(0.75, 1)))
     assert done.returncode == 0, done.stderr
     pairs = [line.split(" = ") for line in done.stdout.splitlines()]
-    assert [name for name, _ in pairs] == ["periods_vss", "periods_vdd", "periods", "deviation_vss_mv", "deviation_vdd_mv"]
+    assert [name for name, _ in pairs] == ["periods_vss", "periods_vdd", "periods", "deviation_vss_mv", "deviation_vdd_mv",
+                                           "deviation_p1_vss_mv", "deviation_p1_vdd_mv"]
     figures = {name: float(value) for name, value in pairs}
     assert (figures["periods_vss"], figures["periods_vdd"], figures["periods"]) == (10, 18, 18)
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {The device and capacitor sizes (w, l, ng and m) are written by python -m gelric write from design/lpf_cmfb.sizes.toml. The rest is drawn.} -960 -680 0 0 0.4 0.4 {}
-T {Cr is charged between vcm and vbcm in p1 and placed across Cs in p2. The gate to vbcm opens on p1d, after the gate to vcm.} -960 -640 0 0 0.3 0.3 {}
+T {Cr is charged between vcm and vbcm in p1 and placed across Cs in p2d. The gate to vbcm opens on p1d, after the gate to vcm. The gates to the output and to cmfb work on p2d, so that they open after the filter's virtual-ground switches.} -960 -640 0 0 0.3 0.3 {}
 N -860 -300 -740 -300 {lab=outp}
 N -740 -300 -540 -300 {lab=outp}
 N -540 -300 -450 -300 {lab=outp}
@@ -42,11 +42,11 @@ N -540 150 -580 150 {lab=vss}
 N -140 -150 -180 -150 {lab=vss}
 N -280 150 -240 150 {lab=vdd}
 N -140 150 -180 150 {lab=vss}
-N -820 -150 -780 -150 {lab=p2b}
-N -500 -150 -460 -150 {lab=p2}
+N -820 -150 -780 -150 {lab=p2db}
+N -500 -150 -460 -150 {lab=p2d}
 N -820 150 -780 150 {lab=p1b}
 N -500 150 -460 150 {lab=p1}
-N -100 -150 -60 -150 {lab=p2}
+N -100 -150 -60 -150 {lab=p2d}
 N -360 150 -320 150 {lab=p1db}
 N -100 150 -60 150 {lab=p1d}
 N 860 -300 740 -300 {lab=outn}
@@ -85,11 +85,11 @@ N 540 150 580 150 {lab=vss}
 N 140 -150 180 -150 {lab=vss}
 N 280 150 240 150 {lab=vdd}
 N 140 150 180 150 {lab=vss}
-N 820 -150 780 -150 {lab=p2b}
-N 500 -150 460 -150 {lab=p2}
+N 820 -150 780 -150 {lab=p2db}
+N 500 -150 460 -150 {lab=p2d}
 N 820 150 780 150 {lab=p1b}
 N 500 150 460 150 {lab=p1}
-N 100 -150 60 -150 {lab=p2}
+N 100 -150 60 -150 {lab=p2d}
 N 360 150 320 150 {lab=p1db}
 N 100 150 60 150 {lab=p1d}
 N 0 -300 0 -400 {lab=cmfb}
@@ -98,8 +98,8 @@ N -960 440 -900 440 {lab=p1}
 N -960 480 -900 480 {lab=p1b}
 N -960 520 -900 520 {lab=p1d}
 N -960 560 -900 560 {lab=p1db}
-N -960 600 -900 600 {lab=p2}
-N -960 640 -900 640 {lab=p2b}
+N -960 600 -900 600 {lab=p2d}
+N -960 640 -900 640 {lab=p2db}
 N -960 -520 -900 -520 {lab=vdd}
 N -960 -480 -900 -480 {lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -760 -150 0 0 {name=MOPp
@@ -181,11 +181,11 @@ C {lab_pin.sym} -580 150 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 -150 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -240 150 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 150 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -820 -150 0 0 {name=l8 sig_type=std_logic lab=p2b}
-C {lab_pin.sym} -460 -150 0 1 {name=l9 sig_type=std_logic lab=p2}
+C {lab_pin.sym} -820 -150 0 0 {name=l8 sig_type=std_logic lab=p2db}
+C {lab_pin.sym} -460 -150 0 1 {name=l9 sig_type=std_logic lab=p2d}
 C {lab_pin.sym} -820 150 0 0 {name=l10 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} -460 150 0 1 {name=l11 sig_type=std_logic lab=p1}
-C {lab_pin.sym} -60 -150 0 1 {name=l12 sig_type=std_logic lab=p2}
+C {lab_pin.sym} -60 -150 0 1 {name=l12 sig_type=std_logic lab=p2d}
 C {lab_pin.sym} -360 150 0 0 {name=l13 sig_type=std_logic lab=p1db}
 C {lab_pin.sym} -60 150 0 1 {name=l14 sig_type=std_logic lab=p1d}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -150 0 1 {name=MOPn
@@ -267,11 +267,11 @@ C {lab_pin.sym} 580 150 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 -150 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 150 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 150 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -150 0 1 {name=l22 sig_type=std_logic lab=p2b}
-C {lab_pin.sym} 460 -150 0 0 {name=l23 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 820 -150 0 1 {name=l22 sig_type=std_logic lab=p2db}
+C {lab_pin.sym} 460 -150 0 0 {name=l23 sig_type=std_logic lab=p2d}
 C {lab_pin.sym} 820 150 0 1 {name=l24 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 460 150 0 0 {name=l25 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 60 -150 0 0 {name=l26 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 60 -150 0 0 {name=l26 sig_type=std_logic lab=p2d}
 C {lab_pin.sym} 360 150 0 1 {name=l27 sig_type=std_logic lab=p1db}
 C {lab_pin.sym} 60 150 0 0 {name=l28 sig_type=std_logic lab=p1d}
 C {lab_pin.sym} 860 300 0 1 {name=l99 sig_type=std_logic lab=vcm}
@@ -286,5 +286,5 @@ C {ipin.sym} -960 440 0 0 {name=p8 lab=p1}
 C {ipin.sym} -960 480 0 0 {name=p9 lab=p1b}
 C {ipin.sym} -960 520 0 0 {name=p10 lab=p1d}
 C {ipin.sym} -960 560 0 0 {name=p11 lab=p1db}
-C {ipin.sym} -960 600 0 0 {name=p12 lab=p2}
-C {ipin.sym} -960 640 0 0 {name=p13 lab=p2b}
+C {ipin.sym} -960 600 0 0 {name=p12 lab=p2d}
+C {ipin.sym} -960 640 0 0 {name=p13 lab=p2db}

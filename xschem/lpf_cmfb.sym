@@ -37,8 +37,8 @@ B 5 -142.5 -2.5 -137.5 2.5 {name=p1 dir=in sim_pinnumber=8}
 B 5 -142.5 37.5 -137.5 42.5 {name=p1b dir=in sim_pinnumber=9}
 B 5 -142.5 77.5 -137.5 82.5 {name=p1d dir=in sim_pinnumber=10}
 B 5 -142.5 117.5 -137.5 122.5 {name=p1db dir=in sim_pinnumber=11}
-B 5 -142.5 157.5 -137.5 162.5 {name=p2 dir=in sim_pinnumber=12}
-B 5 -142.5 197.5 -137.5 202.5 {name=p2b dir=in sim_pinnumber=13}
+B 5 -142.5 157.5 -137.5 162.5 {name=p2d dir=in sim_pinnumber=12}
+B 5 -142.5 197.5 -137.5 202.5 {name=p2db dir=in sim_pinnumber=13}
 T {@symname} -40 20 0 0 0.3 0.3 {}
 T {@name} 125 -180 0 0 0.2 0.2 {}
 T {vdd} 5 -160 0 0 0.2 0.2 {}
@@ -52,5 +52,5 @@ T {p1} -115 -6 0 0 0.2 0.2 {}
 T {p1b} -115 34 0 0 0.2 0.2 {}
 T {p1d} -115 74 0 0 0.2 0.2 {}
 T {p1db} -115 114 0 0 0.2 0.2 {}
-T {p2} -115 154 0 0 0.2 0.2 {}
-T {p2b} -115 194 0 0 0.2 0.2 {}
+T {p2d} -115 154 0 0 0.2 0.2 {}
+T {p2db} -115 194 0 0 0.2 0.2 {}

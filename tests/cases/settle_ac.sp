@@ -11,15 +11,15 @@ vcmi vcmi 0 {vcmi}
 vpd pd 0 0
 ib vdd ibias 2u
 xota vdd vss inp inn outp outn cmfb vbcm ibias pd lpf_ota
-xcmfb vdd vss outp outn cmfb vcm vbcm p1 p1b p1d p1db p2 p2b lpf_cmfb
+xcmfb vdd vss outp outn cmfb vcm vbcm p1 p1b p1d p1db p2d p2db lpf_cmfb
 
 * frozen in p2
 vp1 p1 0 0
 vp1b p1b 0 {vdd}
 vp1d p1d 0 0
 vp1db p1db 0 {vdd}
-vp2 p2 0 {vdd}
-vp2b p2b 0 0
+vp2d p2d 0 {vdd}
+vp2db p2db 0 0
 
 va ina 0 dc {vcm} ac 0.5
 vb inb 0 dc {vcm} ac 0.5 180

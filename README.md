@@ -16,7 +16,7 @@ Sign-off of the cells, with layouts built from source:
 
     make signoff
 
-`python3 -m gelric tables` sweeps the kit's devices into gm/ID and capacitor tables in `build/tables`, `python3 -m gelric size` writes `design/lpf_ota.sizes.toml` and `design/lpf_cmfb.sizes.toml` from the targets in `design/lpf.toml` and the tables, and `python3 -m gelric check baseline low_power fast` compares the predictions of three sizing points with ngspice (`doc/gelric.rst`). `make views` builds the netlists, the layouts, and the sizes and schematics that gelric regenerates, into `build/`. The schematics `xschem/lpf_ota.sch` and `xschem/lpf_cmfb.sch` are drawn in xschem, and `python3 -m gelric write --sizes FILE` (or `make schematic`) writes only the device and capacitor sizes of a sizes file into the sheet of its cell. `python3 -m gelric run BENCH` runs `ota_ac`, `settle` or `startup` across the corners. `python3 -m gelric op --corner CORNER --param NAME=VALUE` prints the operating point of every OTA device, and `python3 -m gelric nets NETLIST NET ...` the wiring capacitance of nets of an extracted netlist. `python3 layout/sweep.py` builds the layout at other sizes and runs DRC and LVS on each.
+`python3 -m gelric tables` sweeps the kit's devices into gm/ID and capacitor tables in `build/tables`, `python3 -m gelric size` writes `design/lpf_ota.sizes.toml` and `design/lpf_cmfb.sizes.toml` from the targets in `design/lpf.toml` and the tables, and `python3 -m gelric check baseline low_power fast` compares the predictions of three sizing points with ngspice (`doc/gelric.rst`). `make views` builds the netlists, the layouts, and the sizes and schematics that gelric regenerates, into `build/`. The schematics `xschem/lpf_ota.sch` and `xschem/lpf_cmfb.sch` are drawn in xschem, and `python3 -m gelric write --sizes FILE` (or `make schematic`) writes only the device and capacitor sizes of a sizes file into the sheet of its cell. `python3 -m gelric run BENCH` runs `ota_ac`, `settle`, `startup` or `hold` across the corners. `python3 -m gelric op --corner CORNER --param NAME=VALUE` prints the operating point of every OTA device, and `python3 -m gelric nets NETLIST NET ...` the wiring capacitance of nets of an extracted netlist. `python3 layout/sweep.py` builds the layout at other sizes and runs DRC and LVS on each.
 
 ## Tools
 
