@@ -239,3 +239,28 @@ After ``lpf_cmfb``, the ``settle`` and ``startup`` benches and the fault ``cmfb_
      - ``doc/lpf_cmfb.rst``.
 
 Checked and holding, in the reviewer's runs: the phase window (6.500 to 6.990 us), the direction of the step, the bench's loads (C2 1.381 pF, C3 0.345 pF, 0.5 pF, each 10 % up at wcs and down at bcs in an AC run), the open hold switches (1e18 ohm instead of 1e13 moves settling by 0.06 ns), a dead OTA (pd high) reading 490 ns, and the time step (0.5 ns), the step at periods 4 and 10 and a 0.1 ns input edge, each within 0.08 ns at ss_hot. A 2 ns input edge adds 2.08 ns. Four more starts of the common-mode loop (outputs and cmfb at vdd, at vss, and one output at each rail with cmfb at mid-supply or at vdd) settled in 7 to 16 periods at ss_hot and ff_cold, none latched, and at a full +/-1.6 V differential output the offset stays within +/-4.3 mV. The patch exchanges vcm and vbcm on all eight p1 switches in both the schematic and the extracted layout. A single-pole OTA with a 44 ns time constant reads 399.3 ns against 405.3 ns to come within 160 uV of its final value, because the band is taken around the value at the end of the phase, as the row defines it.
+
+Review of the landed sizing and lpf_cmfb
+----------------------------------------
+
+A reviewer who had no part in them read main at commit d2df7c2 (the sizing, the lookups, ``lpf_cmfb`` and its benches), compared the lookups with direct operating points at the five corners, and ran the benches with changes of the reviewer's own. Rows C1 and C4 of that review are taken up below. Its other rows (C2 and C3 on the cells' layouts and the sinks' replica, G1 to G4 on the lookups, P1 on the tables' listed miss) are open and each has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - At tt on the schematic netlists of ``settle``, with the inputs held, the differential output moved +221 uV at +0.8 V and +389 uV at +1.6 V in every p1, because the gates of ``lpf_cmfb`` to the outputs (MON, MOP) and to ``cmfb`` (MF) opened on p2 together with the virtual-ground switches. ``settling`` ends with p2 and never saw it.
+     - MON, MOP and MF work on p2d and p2db, 5 ns behind p2, in the schematic, the symbol, the layout and the benches. The ``hold`` bench and the project's ``hold`` row bound the move from the end of p2 to the end of p1 at 16 uV at -1.6, -0.8, +0.8 and +1.6 V. The fault ``cmfb_p2_undelayed`` drives those gates from p2 again.
+     - The ``hold`` row, 0.43 to 0.89 uV at the five corners and at most 1.0 uV at the nine crossings on the extracted cells (commit 3961cea). Under the fault it reads 221 to 321 uV at every corner. ``tests/test_hold.py`` holds the measurement and compares the bench with a deck written apart (394 against 398 uV with the fault, 0.80 against 0.79 uV as drawn).
+   * - C4
+     - The page said the delayed p1d limits the offset, but settled offsets with no delay or with the order reversed were no larger, and in p1 the common mode sat 5 to 7 mV above its p2 value.
+     - The page gives the offset at the end of p2 and of p1 from ``startup``, which now prints both, and the cause from runs with each group of switches ideal. With the gates to the outputs on p2d the delay lowers the worst offset at the end of p2 over tt, ss_hot and ff_cold from 6.51 to 5.50 mV (the review's finding was made before that change). The p1 step is MF's charge on ``cmfb``, 3.4 to 5.6 mV.
+     - ``deviation_p1_vss_mv`` and ``deviation_p1_vdd_mv`` of ``startup`` in every sign-off run, and ``doc/lpf_cmfb.rst``.
+
+Four bugs planted one at a time in copies of ``gelric/cmfb.py`` had passed ``make test`` (the output gate's time constant taken as the least over the levels and corners, the ``refresh`` note written as Cr/(Cs + Cr), the check that a share is under 1 applied to ``division`` only, and the search over refresh counts stopping short of 2 Cs). ``tests/test_cmfb.py`` now fails on each of them.
+

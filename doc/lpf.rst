@@ -56,7 +56,7 @@ Ports
    * - p1, p1b, p1d, p1db, p2, p2b, p2d, p2db
      - input
      - 3.3 V, 1 MHz
-     - non-overlapping phases, delayed phases and their complements
+     - non-overlapping phases, delayed phases and their complements; ``lpf_cmfb`` takes p1, p1b, p1d, p1db, p2d and p2db, so that its gates to the outputs and to ``cmfb`` open after the virtual-ground switches (design review C1)
 
 Sign of the gain
 ----------------

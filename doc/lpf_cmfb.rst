@@ -1,7 +1,7 @@
 lpf_cmfb
 ========
 
-``lpf_cmfb`` is the switched-capacitor common-mode feedback of ``lpf_ota``. Sense capacitors Cs from each output to ``cmfb`` pass the output common mode to the gates of the folding sinks. In p1 a refresh capacitor Cr on each side is charged between vcm and vbcm, the gate voltage of the OTA's sink replica at its nominal current. In p2 it is placed across the Cs of its side, so that the voltage across Cs moves towards vcm - vbcm by the share Cr / (Cs + Cr) every period. A higher ``cmfb`` raises the sink current and lowers the output common mode, so the loop is negative, and at rest the outputs sit at vcm + (cmfb - vbcm), where cmfb is the gate voltage that balances the OTA's currents. The cell holds only capacitors and switches, and every device is a cap_cmim, an sg13_hv_nmos or an sg13_hv_pmos.
+``lpf_cmfb`` is the switched-capacitor common-mode feedback of ``lpf_ota``. Sense capacitors Cs from each output to ``cmfb`` pass the output common mode to the gates of the folding sinks. In p1 a refresh capacitor Cr on each side is charged between vcm and vbcm, the gate voltage of the OTA's sink replica at its nominal current. In p2 (on the delayed p2d) it is placed across the Cs of its side, so that the voltage across Cs moves towards vcm - vbcm by the share Cr / (Cs + Cr) every period. A higher ``cmfb`` raises the sink current and lowers the output common mode, so the loop is negative, and at rest the outputs sit at vcm + (cmfb - vbcm), where cmfb is the gate voltage that balances the OTA's currents. The cell holds only capacitors and switches, and every device is a cap_cmim, an sg13_hv_nmos or an sg13_hv_pmos.
 
 The sizes are in ``design/lpf_cmfb.sizes.toml``, which ``python3 -m gelric size`` writes together with the OTA's (see the gelric page). The schematic ``xschem/lpf_cmfb.sch`` is drawn in xschem as two mirrored halves, and ``python3 -m gelric write --sizes design/lpf_cmfb.sizes.toml`` writes only the sizes of its devices and capacitors into it. ``layout/lpf_cmfb.tcl`` draws the layout from the same sizes file.
 
@@ -35,10 +35,10 @@ Ports
      - input
      - about 0.82 V
      - from ``lpf_ota``, the refresh level of the gate-side plates
-   * - p1, p1b, p1d, p1db, p2, p2b
+   * - p1, p1b, p1d, p1db, p2d, p2db
      - input
      - 3.3 V, 1 MHz
-     - the filter's phases and complements; p1d and p1db lag p1 by 5 ns
+     - the filter's phases and complements; p1d and p1db lag p1 by 5 ns, p2d and p2db lag p2 by 5 ns
 
 Circuit
 -------
@@ -59,25 +59,83 @@ Circuit
      - transmission gate from rop to vcm, p1 and p1b
      - 0.3/0.45 and 0.6/0.4 um
    * - MONp, MOPp (and n)
-     - transmission gate from rop to outp, p2 and p2b
+     - transmission gate from rop to outp, p2d and p2db
      - 0.3/0.45 and 0.6/0.4 um
    * - MBNp, MBPp (and n)
      - transmission gate from rgp to vbcm, p1d and p1db
      - 0.3/0.45 and 0.6/0.4 um
    * - MFp, MFn
-     - NMOS switch from rgp to ``cmfb``, p2
+     - NMOS switch from rgp to ``cmfb``, p2d
      - 0.3/0.45 um
 
 The capacitance on ``cmfb`` is mostly the gates of the two folding sinks, 300.6 fF at tt in gelric's tables (312.2 fF from an AC run of the OTA, ``tests/test_cmfb.py``). It divides the sensed common mode by 2 Cs / (2 Cs + Cgate), so gelric gives Cs the fewest even number of units that reach the share of 0.55 in ``design/lpf.toml``: eight units pass 0.567 of the output common mode to the gates, where the plan's 100 fF would pass 0.40. The OTA's gain from ``cmfb`` to the output common mode is 81.3 dB in gelric's half circuit and 81.8 dB in ngspice, so the common-mode loop gain at DC is 76.4 dB. Four Cr units leave 0.667 of a common-mode error after one period, against 0.8 in the plan, which shortens start-up and reduces the offset that the switches leave (below).
 
 The switches are of the smallest size, because the time constants with Cr are under 1.5 ns at every corner (the resistance of each gate from an operating point per corner, ``[notes]`` of the sizes file). The output-side plates see the output swing and vcm, at mid-supply, so their switches are transmission gates. The gate-side plates stay near 0.82 V, where an NMOS conducts well.
 
-The charge that the switches leave on the floating plates sets the output common-mode offset. The gate to vcm opens on p1 and the switch to vbcm 5 ns later on p1d, so the last switch to open on Cr finds its other plate floating. With that switch an NMOS alone, the extracted cell settled 7.3 mV above vcm at ff_cold, because the wiring on rop (50 fF) and rgp (39 fF) still took part of its channel charge. With Cs of 6 and Cr of 2 units it had been 10.3 mV. A PMOS on p1db beside the NMOS, barely on at 0.82 V, takes back the overlap charge of the NMOS, which brought the offset to -3.5 mV to +5.1 mV over the corners and the crossings in the tables below. The crossing ff_cold_high (ff, -40 C, 3.465 V, bcs), not in those tables, gave +5.2 mV and +5.3 mV in the review of commit 39bdba4 (design review M3). These figures are from ``startup`` runs on extracted netlists of this cell and ``lpf_ota``.
+Timing
+------
+
+The gate to vcm opens on p1 and the gate to vbcm 5 ns later on p1d, so that the last switch to open on Cr finds the plate's other side floating. The gates to the output (MON, MOP) and to ``cmfb`` (MF) work on p2d and p2db, 5 ns behind the filter's virtual-ground switches. When they opened on p2, on the same edge as those switches, a held differential output moved in every p1 by an amount that followed its level, 150 to 181 uV at +0.8 V and 220 to 321 uV at +1.6 V on the extracted cells (the ``cmfb_p2_undelayed`` fault run of ``signoff run signoff/lpf.toml`` at commit 3961cea, design review C1). In the filter such a move acts like a change of C3 that depends on the output level. On p2d the largest move from -1.6 V to +1.6 V is 0.43 to 0.89 uV at the five corners (``hold`` in the figures below).
+
+Offset
+------
+
+At rest the output common mode sits a few millivolts from vcm at the end of p2 and higher in p1 (``startup`` in the figures below). Its causes were measured with the ``startup`` network run for 60 periods from the vss start at reltol = 1e-6, on the extracted cell with the schematic OTA, and with groups of switches replaced by ideal switches of 1 kohm on their own phases. The runs were made outside the repository on the design of commit 3961cea. At the sign-off's reltol = 1e-4 the settled common mode wanders by up to 0.4 mV from period to period, which is as large as some of the differences below. Offsets in mV, at the end of p2 / at the end of p1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - tt
+     - ss_hot
+     - ff_cold
+   * - as drawn
+     - +0.91 / +5.24
+     - -2.89 / +0.52
+     - +5.50 / +11.07
+   * - MBN, MBP on p1 and p1b (no delay)
+     - +1.54 / +5.89
+     - -2.53 / +0.89
+     - +6.51 / +12.11
+   * - MVN, MVP on p1d and MBN, MBP on p1 (order reversed)
+     - +1.81 / +6.18
+     - -2.44 / +0.98
+     - +7.07 / +12.69
+   * - MV ideal
+     - +2.05 / +6.42
+     - -1.89 / +1.56
+     - +6.79 / +12.41
+   * - MB ideal
+     - -3.69 / +0.48
+     - -6.84 / -3.56
+     - +0.12 / +5.48
+   * - MON, MOP ideal
+     - -0.88 / +2.47
+     - -4.35 / -1.73
+     - +3.41 / +7.81
+   * - MF ideal
+     - +4.15 / +4.94
+     - +0.24 / +0.82
+     - +8.82 / +9.90
+   * - every switch ideal
+     - +0.23 / +0.60
+     - -3.13 / -2.93
+     - +4.24 / +4.86
+   * - every switch ideal, schematic cell
+     - -0.45 / -0.45
+     - -3.61 / -3.61
+     - +3.26 / +3.26
+
+With every switch ideal on the schematic cell the offset is the replica's error alone, ``cmfb`` - vbcm, in both phases. In the extracted cell the charge of MB, the last gate to open on Cr, adds 4.0 to 5.4 mV at the end of p2, MV takes off 1.0 to 1.3 mV, the output and ``cmfb`` gates together take off 2.6 to 2.8 mV, and the wiring adds 0.5 to 1.0 mV. The step from the end of p2 to the end of p1 is the charge that MF leaves on ``cmfb`` when p2d falls. With MF ideal it falls from 4.3, 3.4 and 5.6 mV to 0.8, 0.6 and 1.1 mV, and on the schematic cell to 0.3 mV or less.
+
+The delay of the vbcm gate helps a little. Without it the offset at the end of p2 is 0.4 to 1.0 mV higher, and with the order reversed 0.5 to 1.6 mV higher, so the worst of the three corners goes from 5.50 mV as drawn to 6.51 mV and 7.07 mV. At ss_hot, where the replica's error makes the offset negative, the switches' charge partly cancels it, and the delay leaves it 0.36 mV larger in size. A review made while the output gates still opened on p2 had found the offset no larger without the delay (design review C4). With the gates on p2d that no longer holds.
+
+Before the PMOS on p1db was added beside the NMOS of the vbcm gate, the extracted cell settled 7.3 mV above vcm at ff_cold (10.3 mV with Cs of 6 and Cr of 2 units). That PMOS, barely on at 0.82 V, takes back the overlap charge of the NMOS.
 
 Operating point
 ---------------
 
-At tt, 27 C, with the OTA at its nominal output (gelric's DC solve, ``[notes]`` of the sizes file at commit 5877c1f), ``cmfb`` sits at 0.8237 V and vbcm at 0.8242 V, so the replica sets the sinks' gate within 0.5 mV of what the OTA needs. Across each Cs the refresh holds vcm - vbcm, 0.826 V. The extracted offsets of the output common mode at the end of p2 are in the start-up table below.
+At tt, 27 C, with the OTA at its nominal output (gelric's DC solve, ``[notes]`` of the sizes file at commit 5877c1f), ``cmfb`` sits at 0.8237 V and vbcm at 0.8242 V, so the replica sets the sinks' gate within 0.5 mV of what the OTA needs. Across each Cs the refresh holds vcm - vbcm, 0.826 V. The extracted offsets of the output common mode are in the figures below.
 
 Layout
 ------
@@ -114,12 +172,16 @@ Benches
 
 ``settle`` holds ``lpf_ota`` and ``lpf_cmfb`` in a unity-gain charge-transfer loop. Each input capacitor is C2 at trim code 8 (54 units of 4 x 4 um and 8 of 2 x 2 um, 1.381 pF) with its top plate on vcmi in p1 and on the OTA's input in p2, the feedback capacitors are the same, and each output carries C3 (14 units) and 0.5 pF, all cap_cmim instances so that the capacitor corner reaches them. The operating point puts the outputs at -0.8 V differential and the inputs at vcmi through ideal switches, and holds the output common mode with an ideal loop, all of which open at 2 ns. The gate current of the input pair moved the input common mode 0.58 V through a 1 Tohm dc path, so the bench keeps no resistive path. The inputs step at the start of the seventh p2 (6.5 us), when the common-mode feedback has settled to its own level from the ideal start. The bench writes the differential output and its common mode, and ``python3 -m gelric.settle`` measures ``settle_ns``, the last time in the 490 ns phase at which the output is outside 160 uV of its value at the end of the phase, or the whole phase when the step ends more than 1 % from 1.6 V. It also prints ``step_v`` and ``vocm_v``.
 
-``startup`` runs the same network with its inputs held, twice for 30 periods: with both outputs at vss and ``cmfb`` at vdd, and with both outputs at vdd and ``cmfb`` at vss, the two states that a common-mode loop of the wrong sense would hold. ``python3 -m gelric.startup`` samples the output common mode at the end of every p2 and reports the number of periods after which it stays within 10 mV of vcm, for each start and the worse of the two, and the last deviation. The project's own row ``startup`` allows 24 periods.
+``startup`` runs the same network with its inputs held, twice for 30 periods: with both outputs at vss and ``cmfb`` at vdd, and with both outputs at vdd and ``cmfb`` at vss, the two states that a common-mode loop of the wrong sense would hold. ``python3 -m gelric.startup`` samples the output common mode at the end of every p2 and reports the number of periods after which it stays within 10 mV of vcm, for each start and the worse of the two, and the last deviation at the end of p2 and at the end of p1. The project's own row ``startup`` allows 24 periods.
+
+``hold`` runs the same network with its inputs held at vcm, so that no charge crosses it, with the outputs set by the ideal start to -1.6, -0.8, +0.8 and +1.6 V differential, one run of three periods for each level. ``python3 -m gelric.hold`` reads the differential output at the end of the second p2 (1.99 us) and at the end of the next p1 (2.49 us), and prints the move at each level and ``hold_uv``, the largest in size. An output that misses its level by more than 1 % at the end of p2 is an error, never a small move. The project's own row ``hold`` allows 16 uV, 1e-5 of 1.6 V, at every corner. The move is the same in every period from the first. A six-period run at tt on the schematic netlists (commit 3961cea) gave moves within 0.03 uV of each other as drawn, and within 6 uV with the fault.
+
+The bench was compared with a deck written apart (``tests/cases/hold_second.sp``), which holds the level by initial conditions instead of the ideal start, runs at reltol = 1e-5 with steps of at most 0.5 ns, reads the fifth period and measures with ngspice's own ``meas``. At +1.6 V, tt, on the schematic netlists it gave 398.0 uV against the bench's 393.9 uV with the fault, and 0.789 uV against 0.802 uV as drawn. ``tests/test_hold.py`` runs both and requires 5 % and 25 %.
 
 Figures
 -------
 
-On the extracted netlists of both cells, in ``signoff run signoff/lpf.toml`` at commit 5877c1f (``build/signoff/lpf/spec``):
+On the extracted netlists of both cells, in ``signoff run signoff/lpf.toml`` at commit 3961cea (``build/signoff/lpf/spec``):
 
 .. list-table::
    :header-rows: 1
@@ -129,46 +191,100 @@ On the extracted netlists of both cells, in ``signoff run signoff/lpf.toml`` at 
      - step_v (V)
      - vocm_v (V)
      - start-up periods, from vss / vdd
-     - last common-mode deviation, from vss / vdd (mV)
+     - common-mode deviation at the end of p2, from vss / vdd (mV)
+     - at the end of p1 (mV)
    * - tt
-     - 281.1
+     - 280.97
      - 1.59973
-     - 1.64971
+     - 1.64983
      - 16 / 14
-     - +0.36 / +0.47
+     - +0.53 / +0.60
+     - +4.91 / +5.01
    * - ss_hot
-     - 335.5
+     - 335.49
      - 1.59974
-     - 1.64625
+     - 1.64629
      - 17 / 13
-     - -3.41 / -3.33
+     - -3.27 / -3.21
+     - +0.14 / +0.23
    * - ff_cold
-     - 230.6
+     - 230.69
      - 1.59972
      - 1.65388
      - 16 / 15
-     - +4.89 / +4.95
+     - +5.05 / +5.11
+     - +10.67 / +10.77
    * - sf_cold
-     - 255.2
+     - 255.24
      - 1.59973
-     - 1.65402
+     - 1.65428
      - 15 / 15
-     - +4.77 / +4.81
+     - +5.06 / +5.16
+     - +9.37 / +9.51
    * - fs_hot
-     - 305.9
+     - 305.96
      - 1.59973
-     - 1.64637
+     - 1.64636
      - 17 / 13
-     - -3.02 / -2.95
+     - -2.99 / -2.88
+     - +1.52 / +1.66
 
-``settling`` holds at every corner with at least 64 ns to spare, and the worst start-up takes 17 of the 24 periods that the ``startup`` row allows. The step ends 0.017 % short of 1.6 V, the error of the OTA's finite gain. On the schematic netlists (``python3 -m gelric run settle`` and ``startup`` at commit f253689, the same design) the settling times are 11 to 14 ns shorter (268.2 ns at tt, 321.1 ns at ss_hot) and the start-up takes up to 19 periods (fs_hot).
+The moves of the held output from the end of p2 to the end of p1, in the same run, and ``hold_uv`` under the fault ``cmfb_p2_undelayed`` (the gates to the output and to ``cmfb`` back on p2):
 
-The settling time was also compared with a hand calculation at tt on the schematic netlists (``tests/test_settle_hand.py``). The output first kicks 0.59 V the wrong way through the capacitors, then slews at 15.4 V/us (measured between -0.4 and +0.4 V) to within slew rate times tau of the end, and settles with tau = 15.1 ns from the closed-loop edge of the network at 10.5 MHz (``tests/cases/settle_ac.sp``). That gives 238 ns against the bench's 257 ns, and the test requires the two to agree within a third.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -1.6 V (uV)
+     - -0.8 V (uV)
+     - +0.8 V (uV)
+     - +1.6 V (uV)
+     - hold_uv (uV)
+     - hold_uv with the fault (uV)
+   * - tt
+     - -0.355
+     - -0.059
+     - +0.264
+     - +0.578
+     - 0.578
+     - 262.7
+   * - ss_hot
+     - -0.517
+     - -0.053
+     - +0.236
+     - +0.766
+     - 0.766
+     - 220.6
+   * - ff_cold
+     - -0.257
+     - -0.085
+     - +0.310
+     - +0.546
+     - 0.546
+     - 320.6
+   * - sf_cold
+     - -0.189
+     - -0.029
+     - +0.246
+     - +0.431
+     - 0.431
+     - 268.1
+   * - fs_hot
+     - -0.628
+     - -0.061
+     - +0.296
+     - +0.889
+     - 0.889
+     - 259.4
+
+``settling`` holds at every corner with at least 64 ns to spare, the worst start-up takes 17 of the 24 periods that the ``startup`` row allows, and the largest held-output move is 0.89 uV against the 16 uV of the ``hold`` row. The step ends 0.017 % short of 1.6 V, the error of the OTA's finite gain. On the schematic netlists (``python3 -m gelric run settle``, ``startup`` and ``hold`` at commit 3961cea) the settling times are 11 to 15 ns shorter (268.2 ns at tt, 321.0 ns at ss_hot), the start-up takes up to 19 periods (fs_hot) and ``hold_uv`` is 0.53 to 1.39 uV.
+
+The settling time was also compared with a hand calculation at tt on the schematic netlists (``tests/test_settle_hand.py``). The output first kicks to -1.374 V, the wrong way, through the capacitors, then slews at 14.67 V/us (measured between -0.4 and +0.4 V) to within slew rate times tau of the end, and settles with tau = 16.37 ns from the closed-loop edge of the network (``tests/cases/settle_ac.sp``). That gives 252.6 ns against the bench's 268.2 ns (the test's output at commit 3961cea), and the test requires the two to agree within a third.
 
 Crossings
 ~~~~~~~~~
 
-``python3 -m gelric run settle`` and ``python3 -m gelric run startup`` with ``--netlist build/extracted/lpf_ota.spice build/extracted/lpf_cmfb.spice`` and one ``--corner`` for each crossing of the operating ranges, at commit 5877c1f:
+``python3 -m gelric run settle``, ``startup`` and ``hold`` with ``--netlist build/extracted/lpf_ota.spice build/extracted/lpf_cmfb.spice`` and one ``--corner`` for each crossing of the operating ranges, at commit 3961cea:
 
 .. list-table::
    :header-rows: 1
@@ -177,39 +293,64 @@ Crossings
      - process, temperature, supply, capacitors
      - settle_ns
      - start-up periods
-     - last common-mode deviation from vss (mV)
+     - common-mode deviation from vss at the end of p2 / p1 (mV)
+     - hold_uv (uV)
    * - ss_cold
      - ss, -40 C, 3.3 V, typical
      - 259.5
+     - 16
+     - +5.18 / +9.33
+     - 0.422
+   * - ss_cold_low
+     - ss, -40 C, 3.135 V, typical
+     - 261.1
      - 15
-     - +4.97
+     - +4.83 / +8.29
+     - 0.388
+   * - ff_cold_high
+     - ff, -40 C, 3.465 V, bcs
+     - 229.3
+     - 16
+     - +4.99 / +11.08
+     - 0.587
+   * - ss_hot_high
+     - ss, 85 C, 3.465 V, wcs
+     - 333.9
+     - 17
+     - -3.20 / +0.65
+     - 0.871
    * - ff_hot_low
      - ff, 85 C, 3.135 V, typical
-     - 302.2
+     - 302.1
      - 17
-     - -3.30
+     - -3.27 / +0.75
+     - 0.782
    * - ss_hot_low
      - ss, 85 C, 3.135 V, wcs
-     - 337.2
+     - 337.1
      - 17
-     - -3.54
+     - -3.51 / -0.66
+     - 0.655
    * - fs_hot_low
      - fs, 85 C, 3.135 V, typical
      - 307.4
      - 17
-     - -3.23
+     - -3.02 / +0.95
+     - 0.778
    * - ss_bcs
      - ss, 85 C, 3.3 V, bcs
      - 282.5
      - 17
-     - -3.34
+     - -3.19 / +0.90
+     - 0.997
    * - ff_wcs
      - ff, -40 C, 3.3 V, wcs
      - 274.5
      - 15
-     - +4.64
+     - +4.75 / +9.42
+     - 0.425
 
-Every crossing holds the 400 ns of the specification and the project's start-up row, so none is kept as a row.
+Every crossing holds the 400 ns of the specification and the project's ``startup`` and ``hold`` rows, so none is kept as a row. The common mode in p1 reaches +11.1 mV at ff_cold_high. No row bounds it, because the filter's output is read at the end of p2.
 
 ``settling`` does not show that the feedback works. With every switch of this cell held off the bench still settled in 315.1 ns at ss_hot (design review M2, commit 39bdba4), 20 ns faster than the working cell, because the output common mode stays where the bench's ideal start put it for the few periods of the run. The ``startup`` row is what fails such a cell (30 periods, the outputs at the rails).
 
@@ -219,3 +360,5 @@ Fault
 -----
 
 ``tests/faults/cmfb_sense_crossed.patch`` exchanges vcm and vbcm on the refresh capacitors, in the schematic and in the layout. The loop then drives the outputs to 2 vbcm - vcm, and with the folding sinks in triode the output common mode settles near 0.1 to 0.3 V. In ``signoff run`` at commit 5877c1f the patched cell gave ``settle_ns`` of 490 at every corner, with the step ending at 0.19 V (fs_hot) to 0.68 V (sf_cold) instead of 1.6 V and the output common mode at 0.095 V (ff_cold) to 0.21 V (sf_cold). The step comes six periods in, because from the bench's ideal start at vcm a crossed loop needs a few periods to pull the outputs down. Before the bench took its present form, a crossed cell of 6 and 2 units with the step in the second period still settled, in 255 ns at tt on the schematic netlists.
+
+``tests/faults/cmfb_p2_undelayed.patch`` drives the cell's p2d and p2db pins from p2 and p2b in the ``hold`` bench, which puts the gates to the output and to ``cmfb`` back on the edge of the virtual-ground switches. The cell has no p2 port, so the fault is a wiring error of the level above, and the patch plants it in the bench that instantiates the cell. In ``signoff run`` at commit 3961cea it gave ``hold_uv`` of 220.6 uV (ss_hot) to 320.6 uV (ff_cold), against the 16 uV of the row, at every corner.

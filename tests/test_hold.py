@@ -94,6 +94,21 @@ def test_level_missed_by_more_than_one_percent_is_refused(share, refused):
         assert hold.move(TIME, vod, END_P2, END_P1, 1.6) == pytest.approx(0, abs=1e-12)
 
 
+def test_level_missed_by_exactly_the_tolerance_is_held():
+    vod = np.full_like(TIME, 1.5)
+    assert hold.move(TIME, vod, END_P2, END_P1, 1.0, tolerance=0.5) == 0
+
+
+def test_level_of_zero_is_refused():
+    with pytest.raises(hold.HoldError, match="not zero"):
+        hold.move(TIME, np.zeros_like(TIME), END_P2, END_P1, 0.0)
+
+
+def test_end_of_p1_at_the_end_of_the_record_is_read():
+    assert hold.move(TIME, held(0.8, 1e-6), END_P2, TIME[-1], 0.8) == pytest.approx(1e-6, abs=1e-12)
+    assert hold.move(TIME, held(0.8, 1e-6, at=0.5e-6), TIME[0], END_P1, 0.8) == pytest.approx(1e-6, abs=1e-12)
+
+
 def test_dead_output_is_refused():
     with pytest.raises(hold.HoldError, match="more than 1%"):
         hold.move(TIME, np.zeros_like(TIME), END_P2, END_P1, -0.8)
@@ -108,7 +123,27 @@ def test_instants_outside_or_out_of_order_are_refused(end_p2, end_p1, words):
         hold.move(TIME, held(0.8), end_p2, end_p1, 0.8)
 
 
+def test_record_of_two_points_is_read_between_them():
+    time = np.array([0.0, 2.6e-6])
+    vod = np.array([0.8, 0.8 + 2.6e-6])
+    assert hold.move(time, vod, END_P2, END_P1, 0.8) == pytest.approx(0.5e-6, rel=1e-6)
+
+
+def test_equal_instants_are_refused():
+    with pytest.raises(hold.HoldError, match="does not come after"):
+        hold.move(TIME, held(0.8), END_P2, END_P2, 0.8)
+
+
+def test_time_that_is_not_finite_is_refused():
+    time = TIME.copy()
+    time[100] = np.inf
+    with pytest.raises(hold.HoldError, match="not finite"):
+        hold.move(time, held(0.8), END_P2, END_P1, 0.8)
+
+
 def test_record_that_is_short_uneven_or_not_increasing_is_refused():
+    with pytest.raises(hold.HoldError, match="short or uneven"):
+        hold.move(TIME[:1], held(0.8)[:1], END_P2, END_P1, 0.8)
     with pytest.raises(hold.HoldError, match="short or uneven"):
         hold.move(TIME, held(0.8)[:-1], END_P2, END_P1, 0.8)
     time = TIME.copy()

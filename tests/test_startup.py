@@ -152,6 +152,20 @@ def test_time_that_does_not_increase_is_refused(index, shift):
         counted(geometric(0.75), time)
 
 
+def test_record_of_two_points_is_read_between_them():
+    time = np.array([0.0, 40e-6])
+    values = startup.samples(time, time, FIRST, PERIOD)
+    assert values.size == 40 and values[-1] == pytest.approx(FIRST + 39 * PERIOD, rel=1e-12)
+    with pytest.raises(startup.StartupError, match="short or uneven"):
+        startup.samples(time[:1], time[:1], FIRST, PERIOD)
+
+
+def test_first_sample_at_either_end_of_the_record():
+    assert startup.samples(TIME, TIME, TIME[0], PERIOD)[0] == TIME[0]
+    with pytest.raises(startup.StartupError, match="fewer than 5"):
+        startup.samples(TIME, TIME, TIME[-1], PERIOD)
+
+
 def test_uneven_record_is_refused():
     with pytest.raises(startup.StartupError, match="short or uneven"):
         counted(geometric(0.75)[:-1])
