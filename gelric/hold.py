@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .settle import RecordError, log_values, record, run_folder
+from .settle import RecordError, log_values, record, run_folder, series, span
 
 # the held levels of the differential output, as the bench names its records
 LEVELS = {"n1v6": -1.6, "n0v8": -0.8, "p0v8": 0.8, "p1v6": 1.6}
@@ -22,20 +22,11 @@ class HoldError(RecordError):
 
 def move(time, vod, end_p2, end_p1, level, tolerance=LEVEL_TOLERANCE):
     """vod at the end of p1 less vod at the end of the p2 before it, in volts."""
-    time, vod = np.asarray(time, float), np.asarray(vod, float)
-    if time.ndim != 1 or time.size < 2 or time.shape != vod.shape:
-        raise HoldError(f"the record is empty, short or uneven ({time.size} times, {vod.size} values)")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vod))):
-        raise HoldError("the record holds values that are not finite")
-    if not np.all(np.diff(time) > 0):
-        raise HoldError("the record's time does not strictly increase")
+    time, vod = series(HoldError, time, vod=vod)
     if not all(math.isfinite(value) for value in (end_p2, end_p1, level)) or level == 0:
         raise HoldError(f"the instants ({end_p2:g} s, {end_p1:g} s) must be finite and the level ({level:g} V) finite "
                         "and not zero")
-    if end_p1 <= end_p2:
-        raise HoldError(f"the end of p1 at {end_p1:g} s does not come after the end of p2 at {end_p2:g} s")
-    if end_p2 < time[0] or end_p1 > time[-1]:
-        raise HoldError(f"{end_p2:g} s to {end_p1:g} s lies outside the record, {time[0]:g} s to {time[-1]:g} s")
+    span(HoldError, time, end_p2, end_p1, "the hold from the end of p2 to the end of p1")
 
     held, later = (float(np.interp(instant, time, vod)) for instant in (end_p2, end_p1))
     if abs(held - level) > tolerance * abs(level):

@@ -80,28 +80,42 @@ def log_values(path, names):
     return found
 
 
+def series(error, time, **values):
+    """time and the named values as float arrays, refused unless they form one record of finite numbers in
+    strictly increasing time."""
+    time = np.asarray(time, float)
+    arrays = {name: np.asarray(value, float) for name, value in values.items()}
+    if time.ndim != 1 or time.size < 2 or any(array.shape != time.shape for array in arrays.values()):
+        sizes = ", ".join(f"{array.size} {name}" for name, array in arrays.items())
+        raise error(f"the record is empty, short or uneven ({time.size} times, {sizes})")
+    if not all(np.all(np.isfinite(array)) for array in (time, *arrays.values())):
+        raise error("the record holds values that are not finite")
+    if not np.all(np.diff(time) > 0):
+        raise error("the record's time does not strictly increase")
+    return (time, *arrays.values())
+
+
+def span(error, time, start, end, name):
+    """Refuses a span that does not end after its start or does not lie in the record."""
+    if end <= start:
+        raise error(f"{name} ends at {end:g} s, not after its start at {start:g} s")
+    if start < time[0] or end > time[-1]:
+        raise error(f"{name} {start:g} s to {end:g} s lies outside the record, {time[0]:g} s to {time[-1]:g} s")
+
+
 def measure(time, vod, vocm, start, end, ideal, band=160e-6, tolerance=0.01):
     """Step, final common mode and settling time of vod between start and end, the stepping phase.
 
     The settling time is the last exit of vod from the band around its final value, from start. A step
     off the ideal by more than the tolerance reads as the whole phase, never as settled.
     """
-    time, vod, vocm = (np.asarray(array, float) for array in (time, vod, vocm))
-    if time.ndim != 1 or time.size < 2 or time.shape != vod.shape or time.shape != vocm.shape:
-        raise SettleError(f"the record is empty, short or uneven ({time.size} times, {vod.size} vod, {vocm.size} vocm)")
-    if not all(np.all(np.isfinite(array)) for array in (time, vod, vocm)):
-        raise SettleError("the record holds values that are not finite")
-    if not np.all(np.diff(time) > 0):
-        raise SettleError("the record's time does not strictly increase")
+    time, vod, vocm = series(SettleError, time, vod=vod, vocm=vocm)
     if not all(math.isfinite(value) for value in (start, end, ideal, band, tolerance)):
         raise SettleError("the start, end, ideal step, band and tolerance must be finite")
     if ideal == 0 or band <= 0 or tolerance <= 0:
         raise SettleError(f"the ideal step ({ideal:g}) must not be zero, the band ({band:g}) and tolerance ({tolerance:g}) "
                           "must be positive")
-    if end <= start:
-        raise SettleError(f"the phase ends at {end:g} s, not after its start at {start:g} s")
-    if start < time[0] or end > time[-1]:
-        raise SettleError(f"the phase {start:g} s to {end:g} s lies outside the record, {time[0]:g} s to {time[-1]:g} s")
+    span(SettleError, time, start, end, "the phase")
     inside = (time >= start) & (time <= end)
     if inside.sum() < LEAST_SAMPLES:
         raise SettleError(f"{inside.sum()} samples lie in the phase, fewer than {LEAST_SAMPLES}")

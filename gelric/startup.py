@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .settle import RecordError, log_values, record, run_folder
+from .settle import RecordError, log_values, record, run_folder, series
 
 RECORDS = {"vss": "startup_0", "vdd": "startup_1"}
 LOG = "run.log"
@@ -19,13 +19,7 @@ class StartupError(RecordError):
 
 def samples(time, deviation, first, period):
     """The deviation at first + k * period for every k whose time lies in the record."""
-    time, deviation = np.asarray(time, float), np.asarray(deviation, float)
-    if time.ndim != 1 or time.size < 2 or time.shape != deviation.shape:
-        raise StartupError(f"the record is empty, short or uneven ({time.size} times, {deviation.size} deviations)")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(deviation))):
-        raise StartupError("the record holds values that are not finite")
-    if not np.all(np.diff(time) > 0):
-        raise StartupError("the record's time does not strictly increase")
+    time, deviation = series(StartupError, time, deviations=deviation)
     if not (math.isfinite(first) and math.isfinite(period) and period > 0):
         raise StartupError(f"the first sample at {first:g} s and the period {period:g} s must be finite, the period positive")
     if first < time[0] or first > time[-1]:

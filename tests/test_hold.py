@@ -114,7 +114,7 @@ def test_dead_output_is_refused():
         hold.move(TIME, np.zeros_like(TIME), END_P2, END_P1, -0.8)
 
 
-@pytest.mark.parametrize("end_p2, end_p1, words", [(2.49e-6, 1.99e-6, "does not come after"),
+@pytest.mark.parametrize("end_p2, end_p1, words", [(2.49e-6, 1.99e-6, "not after its start"),
                                                   (1.99e-6, 2.7e-6, "outside the record"),
                                                   (-1e-9, 2.49e-6, "outside the record"),
                                                   (float("nan"), 2.49e-6, "must be finite")])
@@ -130,7 +130,7 @@ def test_record_of_two_points_is_read_between_them():
 
 
 def test_equal_instants_are_refused():
-    with pytest.raises(hold.HoldError, match="does not come after"):
+    with pytest.raises(hold.HoldError, match="not after its start"):
         hold.move(TIME, held(0.8), END_P2, END_P2, 0.8)
 
 

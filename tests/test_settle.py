@@ -197,6 +197,20 @@ def test_uneven_record_is_refused():
         settle.measure(TIME, exponential(30)[:-1], np.full(TIME.size, 1.65), START, END, IDEAL)
 
 
+def test_span_from_the_first_to_the_last_sample_lies_in_the_record():
+    assert settle.span(settle.SettleError, TIME, TIME[0], TIME[-1], "the phase") is None
+    with pytest.raises(settle.SettleError, match="the phase .* lies outside the record"):
+        settle.span(settle.SettleError, TIME, TIME[0] - 1e-12, TIME[-1], "the phase")
+
+
+def test_record_of_one_or_two_samples_is_refused():
+    with pytest.raises(settle.SettleError, match=r"short or uneven \(1 times, 1 vod, 1 vocm\)"):
+        settle.measure(TIME[:1], exponential(30)[:1], [1.65], START, END, IDEAL)
+    # two samples make a record, which holds too few samples in the phase
+    with pytest.raises(settle.SettleError, match="0 samples lie in the phase"):
+        settle.measure([0.0, 2e-6], [-0.8, 0.8], [1.65, 1.65], START, END, IDEAL)
+
+
 def test_folder_measures_its_record(tmp_path):
     figures = settle.measure_folder(folder_with(tmp_path))
     assert figures["settle_ns"] == pytest.approx(closed_form(30), abs=0.5)
@@ -222,7 +236,9 @@ def test_missing_or_empty_record_is_refused(tmp_path, record, words):
                                          (" 1.0e-6 -8.0e-01 1.0e-6 inf\n", "not finite")])
 def test_garbled_line_is_refused(tmp_path, index, line, words):
     good = wrdata(TIME, exponential(30), np.full(TIME.size, 1.65))
-    with pytest.raises(settle.RecordError, match=f"settle.dat.* {words}"):
+    # a value that is not finite is found in the whole record, without its line
+    where = "" if words == "not finite" else f"line {index % TIME.size + 1} of .*"
+    with pytest.raises(settle.RecordError, match=f"{where}settle.dat.* {words}"):
         settle.measure_folder(folder_with(tmp_path, record=replaced(good, index, line)))
 
 
