@@ -75,12 +75,12 @@ The switches are of the smallest size, because the time constants with Cr are un
 Timing
 ------
 
-The gate to vcm opens on p1 and the gate to vbcm 5 ns later on p1d, so that the last switch to open on Cr finds the plate's other side floating. The gates to the output (MON, MOP) and to ``cmfb`` (MF) work on p2d and p2db, 5 ns behind the filter's virtual-ground switches. When they opened on p2, on the same edge as those switches, a held differential output moved in every p1 by an amount that followed its level, 150 to 181 uV at +0.8 V and 220 to 321 uV at +1.6 V on the extracted cells (the ``cmfb_p2_undelayed`` fault run of ``signoff run signoff/lpf.toml`` at commit 3961cea, design review C1). In the filter such a move acts like a change of C3 that depends on the output level. On p2d the largest move from -1.6 V to +1.6 V is 0.43 to 0.89 uV at the five corners (``hold`` in the figures below).
+The gate to vcm opens on p1 and the gate to vbcm 5 ns later on p1d, so that the last switch to open on Cr finds the plate's other side floating. The gates to the output (MON, MOP) and to ``cmfb`` (MF) work on p2d and p2db, 5 ns behind the filter's virtual-ground switches. When they opened on p2, on the same edge as those switches, a held differential output moved in every p1 by an amount that followed its level, 127 to 180 uV at +0.8 V and 221 to 321 uV at +1.6 V on the extracted cells (the ``cmfb_p2_undelayed`` fault run of ``signoff run signoff/lpf.toml`` at commit 3961cea, design review C1). In the filter such a move acts like a change of C3 that depends on the output level. On p2d the largest move from -1.6 V to +1.6 V is 0.43 to 0.89 uV at the five corners (``hold`` in the figures below).
 
 Offset
 ------
 
-At rest the output common mode sits a few millivolts from vcm at the end of p2 and higher in p1 (``startup`` in the figures below). Its causes were measured with the ``startup`` network run for 60 periods from the vss start at reltol = 1e-6, on the extracted cell with the schematic OTA, and with groups of switches replaced by ideal switches of 1 kohm on their own phases. The runs were made outside the repository on the design of commit 3961cea. At the sign-off's reltol = 1e-4 the settled common mode wanders by up to 0.4 mV from period to period, which is as large as some of the differences below. Offsets in mV, at the end of p2 / at the end of p1:
+At rest the output common mode sits a few millivolts from vcm at the end of p2 and higher in p1 (``startup`` in the figures below). Its causes were measured with the ``startup`` network run for 60 periods from the vss start at reltol = 1e-6, on the extracted cell with the schematic OTA, and with groups of switches replaced by ideal switches of 1 kohm on their own phases. The runs were made outside the repository on the design of commit 3961cea. At the sign-off's reltol = 1e-4 the settled common mode wanders by up to 0.4 mV from period to period and sits up to 0.4 mV from the value at reltol = 1e-6, as much as some of the differences below. Offsets in mV, at the end of p2 / at the end of p1:
 
 .. list-table::
    :header-rows: 1
