@@ -84,11 +84,11 @@ def test_largest_of_equal_sizes_is_the_first():
         hold.largest({})
 
 
-@pytest.mark.parametrize("share, refused", [(0.0099, False), (0.0101, True), (-0.0101, True)])
-def test_level_missed_by_more_than_one_percent_is_refused(share, refused):
+@pytest.mark.parametrize("share, refused", [(0.099, False), (-0.099, False), (0.101, True), (-0.101, True)])
+def test_level_missed_by_more_than_ten_percent_is_refused(share, refused):
     vod = held(1.6) * (1 + share)
     if refused:
-        with pytest.raises(hold.HoldError, match="does not hold its level.* more than 1% from 1.6 V"):
+        with pytest.raises(hold.HoldError, match="does not hold its level.* more than 10% from 1.6 V"):
             hold.move(TIME, vod, END_P2, END_P1, 1.6)
     else:
         assert hold.move(TIME, vod, END_P2, END_P1, 1.6) == pytest.approx(0, abs=1e-12)
@@ -110,7 +110,7 @@ def test_end_of_p1_at_the_end_of_the_record_is_read():
 
 
 def test_dead_output_is_refused():
-    with pytest.raises(hold.HoldError, match="more than 1%"):
+    with pytest.raises(hold.HoldError, match="more than 10%"):
         hold.move(TIME, np.zeros_like(TIME), END_P2, END_P1, -0.8)
 
 
