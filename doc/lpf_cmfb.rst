@@ -174,7 +174,7 @@ Benches
 
 ``startup`` runs the same network with its inputs held, twice for 30 periods: with both outputs at vss and ``cmfb`` at vdd, and with both outputs at vdd and ``cmfb`` at vss, the two states that a common-mode loop of the wrong sense would hold. ``python3 -m gelric.startup`` samples the output common mode at the end of every p2 and reports the number of periods after which it stays within 10 mV of vcm, for each start and the worse of the two, and the last deviation at the end of p2 and at the end of p1. The project's own row ``startup`` allows 24 periods.
 
-``hold`` runs the same network with its inputs held at vcm, so that no charge crosses it, with the outputs set by the ideal start to -1.6, -0.8, +0.8 and +1.6 V differential, one run of three periods for each level. ``python3 -m gelric.hold`` reads the differential output at the end of the second p2 (1.99 us) and at the end of the next p1 (2.49 us), and prints the move at each level and ``hold_uv``, the largest in size. An output that misses its level by more than 1 % at the end of p2 is an error, never a small move. The project's own row ``hold`` allows 16 uV, 1e-5 of 1.6 V, at every corner. The move is the same in every period from the first. A six-period run at tt on the schematic netlists (commit 3961cea) gave moves within 0.03 uV of each other as drawn, and within 6 uV with the fault.
+``hold`` runs the same network with its inputs held at vcm, so that no charge crosses it, with the outputs set by the ideal start to -1.6, -0.8, +0.8 and +1.6 V differential, one run of three periods for each level. ``python3 -m gelric.hold`` reads the differential output at the end of the second p2 (1.99 us) and at the end of the next p1 (2.49 us), and prints the move at each level and ``hold_uv``, the largest in size. An output that misses its level by more than 10 % at the end of p2 is an error, never a small move. The bound was 1 % at first, but the offset of two of ten mismatch samples at tt moved the level of -0.8 V by 1.1 % and 1.5 %. With the kit's mismatch models, ten fixed-seed samples at tt on the extracted cells gave ``hold_uv`` of 0.56 to 0.72 uV (``signoff sim signoff/lpf.toml hold --corner tt --samples 10`` at commit 8e9e6a0). The project's own row ``hold`` allows 16 uV, 1e-5 of 1.6 V, at every corner. The move is the same in every period from the first. A six-period run at tt on the schematic netlists (commit 3961cea) gave moves within 0.03 uV of each other as drawn, and within 6 uV with the fault.
 
 The bench was compared with a deck written apart (``tests/cases/hold_second.sp``), which holds the level by initial conditions instead of the ideal start, runs at reltol = 1e-5 with steps of at most 0.5 ns, reads the fifth period and measures with ngspice's own ``meas``. At +1.6 V, tt, on the schematic netlists it gave 398.0 uV against the bench's 393.9 uV with the fault, and 0.789 uV against 0.802 uV as drawn. ``tests/test_hold.py`` runs both and requires 5 % and 25 %.
 
