@@ -105,10 +105,10 @@ def bench(bench_path, cells_text, corner, folder, seed=None, minutes=20):
     return bench_text(Path(bench_path).read_text(), cells_text, corner, folder, seed, minutes)
 
 
-def bench_text(deck, cells_text, corner, folder, seed=None, minutes=20):
+def bench_text(deck, cells_text, corner, folder, seed=None, minutes=20, options=OPTIONS):
     lines = deck.splitlines()
     title = lines[0]
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
     # the deck may hold its own defaults, and the last .param wins
-    text = f"{title}\n{header(corner, seed)}{cells_text}\n{body}\n.param vdd={corner.vdd:g}\n.end\n"
+    text = f"{title}\n{header(corner, seed, options)}{cells_text}\n{body}\n.param vdd={corner.vdd:g}\n.end\n"
     return run(text, folder, minutes)

@@ -1,9 +1,12 @@
 import json
 import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def literal(value):
@@ -23,3 +26,9 @@ def put_standin_first(case, folder, monkeypatch):
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     assert shutil.which("ngspice") == str(script)
+
+
+def run_module(module, *arguments, environment=None):
+    """python3 -m MODULE with the arguments, from the project's root."""
+    return subprocess.run([sys.executable, "-m", module, *map(str, arguments)], cwd=ROOT, capture_output=True, text=True,
+                          env=environment, timeout=120)

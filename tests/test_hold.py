@@ -3,7 +3,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 import pytest
 
 from gelric import corners, hold, spice
+from shared import run_module
 
 ROOT = Path(__file__).resolve().parent.parent
 END_P2, END_P1 = 1.99e-6, 2.49e-6
@@ -186,8 +186,7 @@ def test_missing_log_is_refused(tmp_path):
 
 
 def run_main(*arguments, environment=None):
-    return subprocess.run([sys.executable, "-m", "gelric.hold", *map(str, arguments)], cwd=ROOT, capture_output=True,
-                          text=True, env=environment, timeout=120)
+    return run_module("gelric.hold", *arguments, environment=environment)
 
 
 def test_main_prints_the_figures(tmp_path):
@@ -242,9 +241,8 @@ def second_move(cells, folder, undelayed):
     if undelayed:
         deck = deck.replace("p2d p2db lpf_cmfb", "p2 p2b lpf_cmfb")
         assert "p2 p2b lpf_cmfb" in deck
-    title, body = deck.split("\n", 1)
-    text = f"{title}\n{spice.header(corners.load()['tt'], options='reltol=1e-5')}{cells}\n{body}"
-    return spice.values(spice.run(text, folder))["second_uv"]
+    text = spice.bench_text(deck, cells, corners.load()["tt"], folder, options="reltol=1e-5")
+    return spice.values(text)["second_uv"]
 
 
 @pytest.mark.parametrize("undelayed, tolerance", [(True, 0.05), (False, 0.25)], ids=["undelayed", "as drawn"])

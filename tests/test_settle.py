@@ -1,13 +1,12 @@
 import math
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from gelric import settle
+from shared import run_module
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -298,8 +297,7 @@ def test_real_record_settles_near_its_quick_measure():
 
 
 def run_main(*arguments, environment=None):
-    return subprocess.run([sys.executable, "-m", "gelric.settle", *map(str, arguments)], cwd=ROOT, capture_output=True,
-                          text=True, env=environment, timeout=120)
+    return run_module("gelric.settle", *arguments, environment=environment)
 
 
 def printed(stdout):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gelric import spice
+from gelric import corners, spice
 from shared import put_standin_first
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -59,6 +59,15 @@ def test_standin_clean_run_passes(standin, tmp_path):
     assert spice.values(spice.run("deck\n.end\n", tmp_path / "run"))["gain_db"] == 80.0
 
 
+def test_bench_keeps_its_title_first_and_its_options(standin, tmp_path):
+    standin(stdout=CLEAN)
+    corner = corners.load()["tt"]
+    spice.bench_text("bench title\n.param x=1\n.end\n", "", corner, tmp_path / "run", options="reltol=1e-5")
+    lines = (tmp_path / "run" / "deck.sp").read_text().splitlines()
+    assert lines[0] == "bench title" and lines.count(".param x=1") == 1
+    assert ".option seed=1 reltol=1e-5" in lines
+
+
 def test_exit_code_alone_raises(standin, tmp_path):
     standin(stdout=CLEAN, code=1)
     with pytest.raises(spice.SimulationError, match="exit code 1"):
@@ -105,9 +114,23 @@ def test_last_good_value_wins():
 
 
 @pytest.mark.parametrize("text, value", [("1.381p", 1.381e-12), ("1e9", 1e9), ("2.5MEG", 2.5e6), ("3k", 3e3),
-                                         ("0.5m", 0.5e-3), ("-4u", -4e-6), (".5f", 0.5e-15)])
+                                         ("0.5m", 0.5e-3), ("-4u", -4e-6), (".5f", 0.5e-15), ("3n", 3e-9),
+                                         ("7a", 7e-18), ("2g", 2e9)])
 def test_spice_numbers(text, value):
-    assert spice.number(text) == pytest.approx(value)
+    # relative only: pytest's default absolute margin would pass any femto or atto scale
+    assert spice.number(text) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+def test_kit_missing_under_the_root_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SimulationError, match="no kit ihp-sg13g2 under"):
+        spice.kit_root()
+
+
+def test_process_outside_the_kit_raises():
+    corner = corners.Corner("odd", "xx", 3.3, 27)
+    with pytest.raises(spice.SimulationError, match="no process corner 'xx'"):
+        spice.models(corner)
 
 
 @pytest.mark.parametrize("text", ["1.5x", "abc", "nan", "inf", "", "1p5"])

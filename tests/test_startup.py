@@ -1,13 +1,12 @@
 import math
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from gelric import startup
+from shared import run_module
 
 ROOT = Path(__file__).resolve().parent.parent
 FIRST, PERIOD, BAND = 0.99e-6, 1e-6, 0.01
@@ -237,8 +236,7 @@ def test_missing_log_is_refused(tmp_path):
 
 
 def run_main(*arguments, environment=None):
-    return subprocess.run([sys.executable, "-m", "gelric.startup", *map(str, arguments)], cwd=ROOT, capture_output=True,
-                          text=True, env=environment, timeout=120)
+    return run_module("gelric.startup", *arguments, environment=environment)
 
 
 def test_main_prints_the_figures(tmp_path):
