@@ -34,7 +34,7 @@ First review of the plan
      - The first budgets need 47 minutes of simulation on two cores before extraction and faults.
      - high
      - Budgets in core-seconds for two cores, shorter ``cmrr`` and ``dctf`` runs, and a measured cost per ``cmrr`` sample before the bench is fixed.
-     - ``.ci/run`` prints the time of each stage. The ``cmrr`` sample cost is not measured yet.
+     - ``.ci/run`` prints the time of each stage. One 90-period transient of the ``lpf`` schematic on one core at tt took 74.8 s, and 54.7 s with a 200 ns most step (``doc/lpf.rst``, runs of 2026-12-22), against 15 s a sample: the budget is missed, listed as ``gelric:cmrr-time`` in ``signoff/pending``.
    * - R5
      - The CMRR budget left out the imbalance of the switched top-plate nets and the OTA's own CMRR.
      - medium
@@ -86,7 +86,7 @@ Three cases were raised from the plan and the specification without simulation. 
    * - S2
      - No bench toggles fb with unequal references, so an inverted or dead DAC path passes every row.
      - Held. fb high puts vrefp on the C2 of the vinp half and vrefn on the other half. In the ideal model a 0.1 V reference difference with fb high gives the same output as Vi1 = 0.1 V with the opposite sign, and fb low doubles it when Vi1 = Vi2. The same model shows that the fb bit held through p2 reaches the output at the end of that same p2, so the loop model must index fb accordingly.
-     - Not built. A bench with unequal references at both fb levels, checking the Vi2 gain and sign against Vi1, is listed in ``signoff/pending``.
+     - The ``fbgain`` bench and the project's ``fbgain`` row (at most 0.5 %): 0.0035 to 0.0086 % at the five corners on the schematic. The fault ``fb_sense_crossed`` (the decoders of fbh and fbl take each other's fb) reads 200 % and fails the row in ``signoff run``. ``tests/test_fbgain.py`` holds the measurement, and runs the bench on an ideal stand-in against charge balance and on a crossed stand-in. The row stays pending for the layout.
    * - S3
      - The crossings would run only the shortest benches (powerdown for ``lpf``, noise for ``lpf_ota``), which test neither gain nor settling.
      - Held. The crossings run ``ota_ac`` and ``settle`` for ``lpf_ota`` and ``lpf_cmfb``, and ``dctf`` and one ``cmrr`` sample for ``lpf``, each against its binding limit. The review of the bench found the plan's crossing list too short for the output swing (see C2 below), so ``ota_ac`` also runs at ss and fs at 85 C and 3.135 V.
@@ -120,7 +120,7 @@ The loop-gain testbench and the details that the plan leaves open in ``lpf_ota``
    * - C4
      - With pd high the vdd current of the OTA is 0.29 nA (ff, 85 C), but the 2 uA reference fed from vdd is sunk by the power-down switch, so a bench that feeds ibias from vdd reads 2.0003 uA against the 50 nA stretch row.
      - The ``powerdown`` bench will feed ibias from a source of its own and count only the vdd current.
-     - The ``powerdown`` bench, not built yet.
+     - The ``powerdown`` bench feeds ibias from its own source and reads only the vdd current: 0.026 to 0.199 nA at the five corners on the schematic of ``lpf`` (``doc/lpf.rst``).
 
 Checked and holding: 1 Gohm in the DC path instead of 1 Tohm leaves gain_db, pm_deg, ugf and gbw unchanged to five digits (a run with 1e15 ohm at AC only); the gain read at 1 Hz agrees with the open-loop DC slope within 0.01 dB at 0 V and 0.09 dB at +/-1.6 V; the common-mode error of the bench's loop gain of 2 is at most 7.6 mV and moves gain_db by at most 0.07 dB; the OTA returns to its operating point within 0.8 us after pd falls; the tail cascode keeps its VDS above its Vdsat up to an input common mode of 1.87 V at ss, -40 C and 3.135 V (``gelric op --param vcmi``, commit 95bc328; the review's first figure, 1.79 V, named no run). Not checked: 3.465 V, offset and mismatch, noise, and every bench of ``lpf_cmfb`` and ``lpf``.
 
@@ -172,7 +172,7 @@ After ``lpf_ota`` landed, its figures were measured again with decks of the revi
    * - X1
      - ``xschem/lpf_ota.sch`` was a grid of devices joined by labels only.
      - The schematic is drawn with wires as a folded cascode, and ``gelric write`` changes only w, l and ng.
-     - ``tests/test_schematic.py``: the netlist of the drawn sheet equals the device list, every signal-path net is joined by wires alone, a rewrite changes only the sizes, and a sheet with a missing, doubled, unknown or mistyped device is refused. ``[[rebuilt]]`` holds the committed sheet.
+     - ``tests/test_schematic.py``: the netlist of the drawn sheet equals the device list, every signal-path net is joined by wires alone, a rewrite changes only the sizes, and a sheet with a missing, doubled, unknown or mistyped device is refused. ``[[rebuilt]]`` holds the committed sheet. ``xschem/lpf.sch`` is wired the same way, each half's nets with wires and the halves mirrored (``tests/test_schematic_lpf.py``).
    * - F1
      - ``cascode_min_length`` keeps 70.7 dB to 71.8 dB on the extracted OTA, above the 66 dB of ``ota_gain``.
      - The design-target rows ``ota_gain_margin`` and ``ota_gain_margin_low_supply``, 72 dB over the swing at every corner and at 3.135 V at the hot corners. The specification's row alone does not catch the fault, and the design target does. The design was not changed.

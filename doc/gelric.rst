@@ -17,16 +17,19 @@ Commands
      - ``build/tables``, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and the cap_cmim tables at every corner
    * - ``python3 -m gelric size``
      - ``design/lpf.toml``, ``build/tables``
-     - ``design/lpf_ota.sizes.toml`` (``--out`` elsewhere, ``--point`` another sizing point) and ``design/lpf_cmfb.sizes.toml`` (``--cmfb-out``)
+     - ``design/lpf_ota.sizes.toml`` (``--out`` elsewhere, ``--point`` another sizing point), ``design/lpf_cmfb.sizes.toml`` (``--cmfb-out``) and the switch and gate sizes of lpf, ``design/lpf.sizes.toml`` (``--lpf-out``), with the time constant of the signal gate charging C2 at code 15 at every corner (``doc/lpf.rst``)
+   * - ``python3 -m gelric caps``
+     - ``design/lpf.toml`` ([filter]), the OTA's predicted gain in ``design/lpf_ota.sizes.toml``, the cap_cmim tables
+     - ``design/lpf.caps.toml`` (``--out`` elsewhere): the unit counts of every capacitor of lpf, and G, alpha and the trim code at every corner, with the OTA's finite gain; fails when a corner's target lies outside the trim's reach
    * - ``python3 -m gelric check POINT ...``
      - ``design/lpf.toml``, ``build/tables``
      - the sized point's schematic, netlist and runs under ``build/check/POINT``; exits non-zero when a prediction is more than 5 % off
-   * - ``python3 -m gelric write --sizes FILE``
-     - a sizes file, the drawn ``xschem/CELL.sch`` of the cell it names
-     - the w, l and ng of every transistor and the w, l and m of every capacitor in the sheet, nothing else
+   * - ``python3 -m gelric write --sizes FILE [FILE]``
+     - a sizes file, or lpf's two (``design/lpf.sizes.toml design/lpf.caps.toml``), and the drawn ``xschem/CELL.sch`` of the cell they name
+     - the w, l and ng of every transistor and the w, l and m of every capacitor in the sheet, nothing else; a capacitor of lpf is a vector ``NAME[UNITS-1:0]`` of single units with m = 1, and its width is written from the count
    * - ``python3 -m gelric run BENCH``
-     - ``build/lpf_ota.spice`` and ``build/lpf_cmfb.spice`` (``--netlist`` for others, such as the extracted ones)
-     - the figures of ``ota_ac``, ``settle``, ``startup`` or ``hold`` at the five corners (``--corner`` for crossings), with the records measured as the sign-off's post step does
+     - ``build/lpf_ota.spice`` and ``build/lpf_cmfb.spice``, and ``build/lpf.spice`` for the benches of lpf (``--netlist`` for others, such as the extracted ones)
+     - the figures of ``ota_ac``, ``settle``, ``startup``, ``hold``, ``supply``, ``fbgain``, ``powerdown`` or ``step`` at the five corners (``--corner`` for one corner or a crossing), with the records measured as the sign-off's post step does
    * - ``python3 -m gelric op``
      - ``build/lpf_ota.spice``
      - the operating point of every OTA device
@@ -34,7 +37,7 @@ Commands
      - an extracted netlist
      - the wiring capacitance of the nets
 
-``make tables``, ``make sizes`` and ``make schematic`` run the first, second and fourth commands. In CI, ``make views`` sizes both cells again into ``build/design`` and writes their sheets into ``build/xschem``, and the sign-off's rebuilt check holds all four files to the committed ones.
+``make tables``, ``make sizes`` and ``make schematic`` run the tables, size, caps and write commands. ``make draw`` places and wires ``xschem/lpf.sch`` and ``xschem/lpf.sym`` with ``xschem/draw_lpf.py`` and sizes the sheet. In CI, ``make views`` sizes the cells again into ``build/design`` and writes their sheets into ``build/xschem``, and the sign-off's rebuilt check holds all seven files to the committed ones.
 
 Tables
 ------

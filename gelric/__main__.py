@@ -5,12 +5,12 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import check, cmfb, corners, extracted, lookup, oppoint, run, schematic, settle, sizes, sizing, spice, tables
+from . import caps, check, cmfb, corners, extracted, lookup, oppoint, run, schematic, settle, sizes, sizing, spice, tables
 
 
 def write(arguments):
-    table = sizes.load(arguments.sizes)
-    print(schematic.write(table, arguments.folder, source=arguments.sizes, template=arguments.template))
+    table = sizes.load(*arguments.sizes)
+    print(schematic.write(table, arguments.folder, source=" and ".join(arguments.sizes), template=arguments.template))
 
 
 def run_bench(arguments):
@@ -46,6 +46,32 @@ def size(arguments):
     notes = feedback["notes"]
     print(f"{path}: Cs {units['CSp']} and Cr {units['CRp']} units against {notes['gate_ff']:.1f} fF on cmfb, "
           f"division {notes['division']:.3f}, {notes['refresh']:.3f} of the error left a period")
+
+    values = caps.load_targets(arguments.targets)
+    c2 = caps.largest_c2(values, result["predictions"]["tt"]["gain_mid_db"], arguments.tables)
+    filter_switches = caps.switch_sizes(values, caps.switch_time_constants(values, c2))
+    path = Path(arguments.lpf_out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(caps.sizes_text(filter_switches, arguments.targets))
+    notes = filter_switches["notes"]
+    print(f"{path}: the signal gate charges C2 at code {caps.CODES - 1} in at most {notes['tau_worst_ns']:.2f} ns "
+          f"({notes['tau_worst_corner']}, {notes['tau_worst_level_v']:g} V) against {notes['tau_limit_ns']:g} ns")
+
+
+def capacitors(arguments):
+    values = caps.load_targets(arguments.targets)
+    result = caps.design(values, caps.ota_gains(arguments.ota_sizes), arguments.tables)
+    path = Path(arguments.out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    sources = [arguments.targets, arguments.ota_sizes, f"the capacitor tables in {arguments.tables}"]
+    path.write_text(caps.text(result, sources))
+    notes = result["notes"]
+    print(f"{path}: C2 {notes['c2_fixed_units']} Cu and the trim, C3 {notes['c3_units']} Cu, "
+          f"C1 {notes['c1_units']} large units (C1/C3 {notes['c1_over_c3']:.3f} at tt)")
+    table = pd.DataFrame(result["prediction"]).T[["ota_gain_db", "code", "gain", "error_pct", "alpha"]]
+    print(table.to_string(formatters={"ota_gain_db": "{:.2f}".format, "code": "{:d}".format,
+                                      "gain": "{:.5f}".format, "error_pct": "{:+.3f}".format,
+                                      "alpha": "{:.3f}".format}))
 
 
 def check_point(arguments):
@@ -90,14 +116,23 @@ def main():
     command.add_argument("--workers", type=int, help="ngspice runs at once (default: every core)")
     command.set_defaults(run=build_tables)
 
-    command = commands.add_parser("size", help="size lpf_ota and lpf_cmfb from the targets and the tables, "
+    command = commands.add_parser("size", help="size lpf_ota, lpf_cmfb and the switches of lpf from the targets and the tables, "
                                   "with the OTA's predictions at every corner")
     command.add_argument("--targets", default=str(sizing.TARGETS))
     command.add_argument("--point", default="baseline", help="a sizing point of the targets file")
     command.add_argument("--tables", default=str(tables.FOLDER))
     command.add_argument("--out", default=str(sizing.SIZES))
     command.add_argument("--cmfb-out", default=str(cmfb.SIZES), help="where the sizes of lpf_cmfb are written")
+    command.add_argument("--lpf-out", default=str(caps.SIZES), help="where the transistor sizes of lpf are written")
     command.set_defaults(run=size)
+
+    command = commands.add_parser("caps", help="unit counts of the capacitors of lpf, and the trim code with its "
+                                  "predicted gain and alpha at every corner")
+    command.add_argument("--targets", default=str(sizing.TARGETS))
+    command.add_argument("--tables", default=str(tables.FOLDER))
+    command.add_argument("--ota-sizes", default=str(caps.OTA_SIZES), help="the OTA's sizes with its predictions")
+    command.add_argument("--out", default=str(caps.CAPS))
+    command.set_defaults(run=capacitors)
 
     command = commands.add_parser("check", help="size sizing points and compare their predictions with ngspice")
     command.add_argument("point", nargs="+")
@@ -108,15 +143,16 @@ def main():
 
     command = commands.add_parser("write", help="write the device sizes into a drawn xschem schematic (the cell "
                                   "that the sizes file names)")
-    command.add_argument("--sizes", default="design/lpf_ota.sizes.toml")
+    command.add_argument("--sizes", nargs="+", default=["design/lpf_ota.sizes.toml"],
+                         help="one sizes file, or several that share a cell's devices out (lpf: its sizes and caps)")
     command.add_argument("--template", help="the drawn schematic to take everything else from (default xschem/CELL.sch)")
     command.add_argument("--folder", default="xschem", help="where CELL.sch is written")
     command.set_defaults(run=write)
 
     command = commands.add_parser("run", help="run a bench on the schematic netlist across the corners")
     command.add_argument("bench", choices=run.BENCHES)
-    command.add_argument("--netlist", nargs="+", default=["build/lpf_ota.spice", "build/lpf_cmfb.spice"],
-                         help="the netlists of the cells the bench holds")
+    command.add_argument("--netlist", nargs="+",
+                         help="the netlists of the cells the bench holds (default: those of run.NETLISTS)")
     command.add_argument("--corner", action="append", help="one corner or crossing; repeat for more (default: the five corners)")
     command.add_argument("--out", default="build/run")
     command.set_defaults(run=run_bench)
@@ -139,7 +175,7 @@ def main():
     try:
         arguments.run(arguments)
     except (sizes.SizesError, spice.SimulationError, settle.RecordError, extracted.ExtractedError, tables.TableError,
-            sizing.SizingError, lookup.LookupError, check.CheckError, cmfb.CmfbError, ValueError,
+            sizing.SizingError, lookup.LookupError, check.CheckError, cmfb.CmfbError, caps.CapsError, ValueError,
             OSError) as error:
         sys.exit(f"gelric: {error}")
 

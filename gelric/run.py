@@ -7,16 +7,26 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import corners, hold, settle, spice, startup
+from . import corners, fbgain, hold, settle, spice, startup, step
 
-BENCHES = ("ota_ac", "settle", "startup", "hold")
+BENCHES = ("ota_ac", "settle", "startup", "hold", "supply", "fbgain", "powerdown", "step")
 FIGURES = {"ota_ac": ("gain_db", "gain_mid_db", "pm_deg", "ugf_mhz", "gbw_mhz"),
            "settle": ("settle_ns", "step_v", "vocm_v"),
            "startup": ("periods", "periods_vss", "periods_vdd", "deviation_vss_mv", "deviation_vdd_mv", "deviation_p1_vss_mv",
                        "deviation_p1_vdd_mv"),
-           "hold": ("hold_uv",) + tuple(f"move_{name}_uv" for name in hold.LEVELS)}
+           "hold": ("hold_uv",) + tuple(f"move_{name}_uv" for name in hold.LEVELS),
+           "supply": ("idd_ua", "vdd_ua", "ibias_ua"),
+           "fbgain": fbgain.FIGURES,
+           "powerdown": ("idd_na", "ibias_na"),
+           "step": step.FIGURES}
 # the measurement that reads a bench's records, as the sign-off's post step runs it
-POST = {"settle": settle.measure_folder, "startup": startup.measure_folder, "hold": hold.measure_folder}
+POST = {"settle": settle.measure_folder, "startup": startup.measure_folder, "hold": hold.measure_folder,
+        "fbgain": fbgain.measure_folder, "step": step.measure_folder}
+# the netlists of the cells that a bench holds, when none are given
+OTA_NETLISTS = ("build/lpf_ota.spice", "build/lpf_cmfb.spice")
+LPF_NETLISTS = ("build/lpf.spice",) + OTA_NETLISTS
+NETLISTS = dict.fromkeys(("ota_ac", "settle", "startup", "hold"), OTA_NETLISTS) | dict.fromkeys(
+    ("supply", "fbgain", "powerdown", "step"), LPF_NETLISTS)
 
 
 def one(bench, cells_text, corner, folder):
@@ -29,9 +39,10 @@ def one(bench, cells_text, corner, folder):
 
 
 def across_corners(bench, netlist, folder, chosen=None, workers=None):
-    """netlist: one path, or a list of paths whose cells the bench instantiates."""
+    """netlist: one path, or a list of paths whose cells the bench instantiates, or None for NETLISTS[bench]."""
     if bench not in BENCHES:
         raise ValueError(f"no bench {bench!r}; there are {', '.join(BENCHES)}")
+    netlist = NETLISTS[bench] if netlist is None else netlist
     paths = [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
     cells_text = "".join(Path(path).read_text() for path in paths)
     table = corners.load() | corners.CROSSINGS

@@ -20,6 +20,10 @@ INSTANCE = re.compile(r"C \{(?P<symbol>(?:[^\\}]|\\.)*)\}\s+(?:\S+\s+){4}\{(?P<a
                       re.DOTALL)
 
 
+# a capacitor drawn as a vector of single units, NAME[LAST:0]
+UNITS = re.compile(r"(?P<name>\w+)\[(?P<last>\d+):0\]")
+
+
 class SchematicError(ValueError):
     pass
 
@@ -103,9 +107,15 @@ def _instances(text, template, cell):
                                  "C {symbol} x y rotation flip {attributes}")
         spans = _attributes(match["attributes"], match.start("attributes"))
         name = [text[first:last] for first, last in spans.get("name", ())]
-        if DEVICE_SYMBOL.search(match["symbol"]) or set(name) & names:
+        if DEVICE_SYMBOL.search(match["symbol"]) or {_unit_range(one)[0] for one in name} & names:
             instances.append((_line(text, start), match["symbol"], name, spans))
     return instances
+
+
+def _unit_range(name):
+    """The name of a part and the last index of its vector of units, None where it is one instance."""
+    match = UNITS.fullmatch(name)
+    return (match["name"], int(match["last"])) if match else (name, None)
 
 
 def sized_text(sizes, template=TEMPLATE, source="design/lpf_ota.sizes.toml"):
@@ -130,12 +140,17 @@ def sized_text(sizes, template=TEMPLATE, source="design/lpf_ota.sizes.toml"):
         if len(name) != 1:
             problems.append(f"line {line}: a transistor with {_count(len(name), 'name')}")
             continue
-        name = name[0]
+        name, last = _unit_range(name[0])
         drawn[name] = drawn.get(name, 0) + 1
         if name not in devices:
             problems.append(f"line {line}: {name} is not a device of {cell.name}")
             continue
         device = devices[name]
+        each = isinstance(device, Capacitor) and device.each
+        if each != (last is not None):
+            problems.append(f"line {line}: {name} must be drawn " + (f"as the vector {name}[UNITS-1:0], a unit an instance"
+                                                                     if each else "as one instance, not a vector"))
+            continue
         model = CAP if isinstance(device, Capacitor) else device.model
         models = [text[first:last] for first, last in spans.get("model", ())]
         if models != [model]:
@@ -144,7 +159,13 @@ def sized_text(sizes, template=TEMPLATE, source="design/lpf_ota.sizes.toml"):
             problems.append(f"line {line}: {name} is drawn with {symbol}, the topology needs "
                             f"{SYMBOL_OF_MODEL[model]}")
         size = sizes["device"][name]
-        if isinstance(device, Capacitor):
+        if each:
+            # one unit an instance, so that the kit draws the mismatch of each; the vector's width is the count
+            keys = CAPACITOR_KEYS
+            values = {"w": f"{size['w']:g}u", "l": f"{size['l']:g}u", "m": "1"}
+            first, end = spans["name"][0]
+            edits.append((first, end, f"{name}[{int(size['units']) - 1}:0]"))
+        elif isinstance(device, Capacitor):
             keys = CAPACITOR_KEYS
             values = {"w": f"{size['w']:g}u", "l": f"{size['l']:g}u", "m": f"{int(size['units'])}"}
         else:

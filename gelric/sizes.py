@@ -4,7 +4,9 @@ import math
 import tomllib
 from pathlib import Path
 
-from .topology import CELLS, Capacitor
+from .topology import CELLS, LPF_INSTANCES, Capacitor
+
+INSTANCES = {"lpf": LPF_INSTANCES}
 
 TRANSISTOR_KEYS = ("w", "l", "ng")
 CAPACITOR_KEYS = ("w", "l", "units")
@@ -23,16 +25,31 @@ def cell_of(table, path):
     return CELLS[name]
 
 
-def load(path):
+def _read(path):
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise SizesError(f"{path}: {error}") from error
-    cell = cell_of(table, path)
     devices = table.get("device", {})
     if not isinstance(devices, dict):
         raise SizesError(f"{path}: device must be a table of devices")
+    return table, devices
+
+
+def load(path, *more):
+    """One cell's sizes, from one file or from several that share its devices out (lpf's switches and capacitors)."""
+    table, devices = _read(path)
+    cell = cell_of(table, path)
+    for other in more:
+        found, extra = _read(other)
+        if cell_of(found, other) is not cell:
+            raise SizesError(f"{other}: sizes of {found.get('cell', 'lpf_ota')}, not of {cell.name} as in {path}")
+        if twice := [name for name in extra if name in devices]:
+            raise SizesError(f"{other}: {', '.join(twice)} also sized in {path}")
+        devices = devices | extra
+    table = table | {"device": devices}
+    path = " and ".join(str(name) for name in (path,) + more)
     parts = {part.name: part for part in cell.parts}
     missing = [name for name in parts if name not in devices]
     if missing:
@@ -61,7 +78,10 @@ def load(path):
 
 
 def instance(part, size):
-    """One line of a plain SPICE subcircuit."""
+    """The lines of one part in a plain SPICE subcircuit; a capacitor drawn unit by unit has a line a unit."""
+    if isinstance(part, Capacitor) and part.each:
+        return "\n".join(f"X{part.name}[{unit}] {' '.join(part.terminals)} cap_cmim "
+                         f"w={size['w']:g}u l={size['l']:g}u m=1" for unit in reversed(range(int(size["units"]))))
     if isinstance(part, Capacitor):
         return (f"X{part.name} {' '.join(part.terminals)} cap_cmim "
                 f"w={size['w']:g}u l={size['l']:g}u m={int(size['units'])}")
@@ -74,5 +94,8 @@ def spice_subckt(sizes, name=None):
     cell = CELLS[sizes.get("cell", "lpf_ota")]
     lines = [f".subckt {name or cell.name} {' '.join(cell.ports)}"]
     lines += [instance(part, sizes["device"][part.name]) for part in cell.parts]
+    # the cells it holds, with their ports in the order of their symbols
+    for name, (held, nets) in INSTANCES.get(cell.name, {}).items():
+        lines.append(f"{name} {' '.join(nets[port] for port in CELLS[held].ports)} {held}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

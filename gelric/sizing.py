@@ -76,8 +76,8 @@ def load_targets(path=TARGETS, point="baseline"):
         table = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: {error}") from error
-    # [cmfb] is read by gelric.cmfb
-    known = set(SECTIONS) | {"role", "fixed", "point", "cmfb"}
+    # [cmfb] is read by gelric.cmfb, [filter] by gelric.caps
+    known = set(SECTIONS) | {"role", "fixed", "point", "cmfb", "filter"}
     if unknown := sorted(set(table) - known):
         raise SizingError(f"{path}: unknown section {', '.join(unknown)}")
     values = {}

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -9,12 +8,12 @@ import pytest
 
 from gelric import schematic, sizes
 from gelric.topology import OTA_DEVICES, OTA_PORTS
+from shared import cell_netlist, kit_pins, placed, wire_groups
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "design/lpf_ota.sizes.toml"
 SHEET = ROOT / "xschem/lpf_ota.sch"
 CASES = ROOT / "tests/cases"
-KIT_SYMBOLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem"
 SIGNAL_NETS = ("fa", "fb", "pa", "pb", "outp", "outn", "tail", "tailc")
 TERMINAL_OF_PIN = {"D": 0, "G": 1, "S": 2, "B": 3}
 
@@ -68,10 +67,7 @@ def instance_sizes(text):
 
 
 def netlist(xschem_dir, build_dir, home):
-    home.mkdir(exist_ok=True)
-    subprocess.run(["make", "-s", f"XSCHEM_DIR={xschem_dir}", f"BUILD_DIR={build_dir}", f"{build_dir}/lpf_ota.spice"],
-                   cwd=ROOT, env={**os.environ, "HOME": str(home)}, check=True)
-    return (build_dir / "lpf_ota.spice").read_text()
+    return cell_netlist("lpf_ota", xschem_dir, build_dir, home)
 
 
 def test_netlist_matches_reference(tmp_path):
@@ -210,20 +206,9 @@ def test_bad_sizes_overwrite_nothing(tmp_path, case, message):
 
 def symbol_pins(symbol):
     """Name and centre of each pin box of a kit symbol."""
-    text = (KIT_SYMBOLS / symbol).read_text()
-    pins = {}
-    for match in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", text, re.MULTILINE):
-        x1, y1, x2, y2 = map(float, match.groups()[:4])
-        pins[match[5]] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    pins = kit_pins(symbol)
     assert set(pins) == set(TERMINAL_OF_PIN), f"{symbol}: pins {sorted(pins)}"
     return pins
-
-
-def placed(x, y, rotation, flip, pin_x, pin_y):
-    """Where a symbol's pin lands, as xschem rotates and flips it."""
-    pin_x = -pin_x if flip else pin_x
-    pin_x, pin_y = [(pin_x, pin_y), (-pin_y, pin_x), (-pin_x, -pin_y), (pin_y, -pin_x)][rotation]
-    return round(x + pin_x, 3), round(y + pin_y, 3)
 
 
 def drawn_pins(text):
@@ -239,35 +224,6 @@ def drawn_pins(text):
             pins.setdefault(point, []).append((name, devices[name].terminals[TERMINAL_OF_PIN[pin]]))
     assert len({name for found in pins.values() for name, _ in found}) == len(OTA_DEVICES)
     return pins
-
-
-def wire_groups(text):
-    """Wire endpoints joined into groups, as xschem joins wires that end on each other."""
-    wires = [tuple(map(float, match.groups())) for match in
-             re.finditer(r"^N (\S+) (\S+) (\S+) (\S+) \{", text, re.MULTILINE)]
-    assert wires, "no wires on the sheet"
-    group = list(range(len(wires)))
-
-    def root(index):
-        while group[index] != index:
-            index = group[index]
-        return index
-
-    def touches(point, wire):
-        x, y = point
-        x1, y1, x2, y2 = wire
-        return ((x2 - x1) * (y - y1) == (y2 - y1) * (x - x1)
-                and min(x1, x2) <= x <= max(x1, x2) and min(y1, y2) <= y <= max(y1, y2))
-
-    for one, first in enumerate(wires):
-        for other, second in enumerate(wires):
-            if any(touches(point, second) for point in (first[:2], first[2:])):
-                group[root(one)] = root(other)
-    points = {}
-    for index, wire in enumerate(wires):
-        for point in (wire[:2], wire[2:]):
-            points.setdefault((round(point[0], 3), round(point[1], 3)), set()).add(root(index))
-    return {point: {root(index) for index in found} for point, found in points.items()}
 
 
 def test_signal_path_is_wired():

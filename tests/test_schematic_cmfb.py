@@ -1,58 +1,29 @@
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from gelric import schematic, sizes
 from gelric.topology import CMFB_CAPACITORS, CMFB_DEVICES, CMFB_PORTS
+from shared import cell_netlist, changed_parts, netlist_parts
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design/lpf_cmfb.sizes.toml"
 SHEET = ROOT / "xschem/lpf_cmfb.sch"
 
 
-def parse(netlist):
-    """Ports of the .subckt line and the set of (name, model, terminals, sizes) of its parts."""
-    ports = None
-    parts = []
-    for line in netlist.splitlines():
-        if line.startswith(".subckt"):
-            ports = tuple(line.split()[2:])
-        elif line.startswith("X"):
-            fields = line.split()
-            values = tuple(sorted(field.split("=") for field in fields if "=" in field))
-            name, *terminals, model = [field for field in fields if "=" not in field]
-            parts.append((name, model, tuple(terminals), tuple(tuple(pair) for pair in values)))
-        else:
-            assert not line.strip() or line.startswith(("*", ".ends")), f"unexpected line: {line}"
-    assert len(parts) == len(set(parts))
-    return ports, set(parts)
-
-
 def netlist(xschem_dir, build_dir, home):
-    home.mkdir(exist_ok=True)
-    subprocess.run(["make", "-s", f"BUILD_DIR={build_dir}", f"XSCHEM_DIR={xschem_dir}", f"{build_dir}/lpf_cmfb.spice"],
-                   cwd=ROOT, env={**os.environ, "HOME": str(home)}, check=True)
-    return (build_dir / "lpf_cmfb.spice").read_text()
+    return cell_netlist("lpf_cmfb", xschem_dir, build_dir, home)
 
 
 def changed_sizes():
-    table = sizes.load(DESIGN)
-    for index, part in enumerate(CMFB_DEVICES + CMFB_CAPACITORS):
-        size = table["device"][part.name]
-        size["w"] = round(size["w"] + 0.05 * (index + 1), 3)
-        size["l"] = round(size["l"] + 0.01 * (index + 1), 3)
-        key = "units" if "units" in size else "ng"
-        size[key] = int(size[key]) + 1 + index % 3
-    return table
+    return changed_parts(sizes.load(DESIGN), CMFB_DEVICES + CMFB_CAPACITORS)
 
 
 def test_netlist_matches_reference(tmp_path):
     assert shutil.which("xschem"), "xschem is not installed"
-    ports, parts = parse(netlist(SHEET.parent, tmp_path / "build", tmp_path / "home"))
-    reference_ports, reference_parts = parse(sizes.spice_subckt(sizes.load(DESIGN)))
+    ports, parts = netlist_parts(netlist(SHEET.parent, tmp_path / "build", tmp_path / "home"))
+    reference_ports, reference_parts = netlist_parts(sizes.spice_subckt(sizes.load(DESIGN)))
     assert ports == reference_ports == CMFB_PORTS
     assert parts == reference_parts
     assert len(parts) == len(CMFB_DEVICES) + len(CMFB_CAPACITORS)
@@ -63,9 +34,9 @@ def test_netlist_of_changed_sizes_matches_reference(tmp_path):
     table = changed_sizes()
     schematic.write(table, tmp_path / "xschem", template=SHEET)
     shutil.copy(SHEET.with_suffix(".sym"), tmp_path / "xschem")
-    ports, parts = parse(netlist(tmp_path / "xschem", tmp_path / "build", tmp_path / "home"))
+    ports, parts = netlist_parts(netlist(tmp_path / "xschem", tmp_path / "build", tmp_path / "home"))
     assert ports == CMFB_PORTS
-    assert parts == parse(sizes.spice_subckt(table))[1]
+    assert parts == netlist_parts(sizes.spice_subckt(table))[1]
 
 
 def test_regenerated_sheet_is_the_committed_one(tmp_path):

@@ -4,7 +4,7 @@ gelric sizes and verifies the active differential switched-capacitor low-pass fi
 
 ## Commands
 
-The main job on the built-in design (build the gm/ID tables, size the OTA and the common-mode feedback from `design/lpf.toml` with the OTA's predictions at every corner, netlist the schematics, then run every bench across the five corners):
+The main job on the built-in design (build the gm/ID tables, size the OTA, the common-mode feedback and the filter's switches and capacitors from `design/lpf.toml` with the predictions at every corner, netlist the schematics, then run every bench across the five corners and the filter's step at tt):
 
     make design
 
@@ -16,7 +16,7 @@ Sign-off of the cells, with layouts built from source:
 
     make signoff
 
-`python3 -m gelric tables` sweeps the kit's devices into gm/ID and capacitor tables in `build/tables`, `python3 -m gelric size` writes `design/lpf_ota.sizes.toml` and `design/lpf_cmfb.sizes.toml` from the targets in `design/lpf.toml` and the tables, and `python3 -m gelric check baseline low_power fast` compares the predictions of three sizing points with ngspice (`doc/gelric.rst`). `make views` builds the netlists, the layouts, and the sizes and schematics that gelric regenerates, into `build/`. The schematics `xschem/lpf_ota.sch` and `xschem/lpf_cmfb.sch` are drawn in xschem, and `python3 -m gelric write --sizes FILE` (or `make schematic`) writes only the device and capacitor sizes of a sizes file into the sheet of its cell. `python3 -m gelric run BENCH` runs `ota_ac`, `settle`, `startup` or `hold` across the corners. `python3 -m gelric op --corner CORNER --param NAME=VALUE` prints the operating point of every OTA device, and `python3 -m gelric nets NETLIST NET ...` the wiring capacitance of nets of an extracted netlist. `python3 layout/sweep.py` builds the layout at other sizes and runs DRC and LVS on each.
+`python3 -m gelric tables` sweeps the kit's devices into gm/ID and capacitor tables in `build/tables`, `python3 -m gelric size` writes `design/lpf_ota.sizes.toml`, `design/lpf_cmfb.sizes.toml` and `design/lpf.sizes.toml` from the targets in `design/lpf.toml` and the tables, `python3 -m gelric caps` writes the filter's capacitors, trim codes and predicted gain and alpha at every corner into `design/lpf.caps.toml`, and `python3 -m gelric check baseline low_power fast` compares the predictions of three sizing points with ngspice (`doc/gelric.rst`). `make views` builds the netlists, the layouts, and the sizes and schematics that gelric regenerates, into `build/`. The schematics `xschem/lpf_ota.sch` and `xschem/lpf_cmfb.sch` are drawn in xschem, `xschem/lpf.sch` is placed and wired by `xschem/draw_lpf.py` (`make draw`), and `python3 -m gelric write --sizes FILE [FILE]` (or `make schematic`) writes only the device and capacitor sizes of the sizes files into the sheet of their cell. `python3 -m gelric run BENCH` runs `ota_ac`, `settle`, `startup`, `hold`, `supply`, `fbgain`, `powerdown` or `step` across the corners. `python3 -m gelric op --corner CORNER --param NAME=VALUE` prints the operating point of every OTA device, and `python3 -m gelric nets NETLIST NET ...` the wiring capacitance of nets of an extracted netlist. `python3 layout/sweep.py` builds the layout at other sizes and runs DRC and LVS on each.
 
 ## Tools
 
