@@ -41,8 +41,9 @@ vinn vinn 0 pwl(0 {vcm} {tstep} {vcm} {tstep + 1n} {vcm - vi1/2})
 vrefp vrefp 0 pwl(0 {vcm} {tstep} {vcm} {tstep + 1n} {vcm + vref/2})
 vrefn vrefn 0 pwl(0 {vcm} {tstep} {vcm} {tstep + 1n} {vcm - vref/2})
 
-* cmfb floats at the operating point, where leakage leaves it near vss and the first period would send the
-* outputs to vdd; from its level at tt the common mode comes within 40 mV of vcm at every corner
+* the outputs start at vcm, the OTA inputs at vcmi and cmfb at 0.82 V, its level at tt in a running filter
+* (0.8238 V after 20 periods); started from the operating point alone, the output common mode read 1.338 V
+* after the first period and 1.642 V after the tenth at tt (runs of 2026-12-22 without this line)
 .ic v(voutp)={vcm} v(voutn)={vcm} v(xdut.xp)={vcmi} v(xdut.xn)={vcmi} v(xdut.cmfb)=0.82
 
 .control

@@ -38,7 +38,7 @@ vp2b p2b 0 pulse({vdd} 0 {period/2} 2n 2n {period/2 - 12n} {period})
 vp2d p2d 0 pulse(0 {vdd} {period/2 + 5n} 2n 2n {period/2 - 12n} {period})
 vp2db p2db 0 pulse({vdd} 0 {period/2 + 5n} 2n 2n {period/2 - 12n} {period})
 
-* the fbgain bench's start: cmfb floats at the operating point
+* the start of the fbgain bench: outputs at vcm, OTA inputs at vcmi, cmfb at its running level
 .ic v(voutp)={vcm} v(voutn)={vcm} v(xdut.xp)={vcmi} v(xdut.xn)={vcmi} v(xdut.cmfb)=0.82
 
 .control

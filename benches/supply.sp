@@ -35,7 +35,7 @@ vrefp vrefp 0 {vcm + vr/2}
 vrefn vrefn 0 {vcm - vr/2}
 vfb fb 0 pulse(0 {vdd} {period/4} 2n 2n {period - 2n} {2*period})
 
-* the fbgain bench's start: cmfb floats at the operating point
+* the start of the fbgain bench: outputs at vcm, OTA inputs at vcmi, cmfb at its running level
 .ic v(voutp)={vcm} v(voutn)={vcm} v(xdut.xp)={vcmi} v(xdut.xn)={vcmi} v(xdut.cmfb)=0.82
 
 .control

@@ -4,7 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import corners, lookup, sizing, spice, tables
+from . import corners, lookup, sizing, tables
 from .topology import LPF_CAPACITORS, LPF_DEVICES, NMOS, TRIM_BITS, lpf_group
 
 CAPS = Path("design/lpf.caps.toml")
@@ -26,20 +26,14 @@ class CapsError(ValueError):
 
 def load_targets(path=sizing.TARGETS):
     """[filter] of the targets, with the switch sizes of every group that the devices of lpf name."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text()).get("filter")
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CapsError(f"{path}: {error}") from error
-    if not isinstance(table, dict):
-        raise CapsError(f"{path}: no [filter]")
+    table = sizing.section(path, "filter", CapsError)
     if extra := sorted(set(table) - set(KEYS) - {"switch"}):
         raise CapsError(f"{path}: [filter] has unknown key {', '.join(extra)}")
     values = {}
     for key in KEYS:
         if key not in table:
             raise CapsError(f"{path}: [filter] has no {key}")
-        values[key] = _positive(table[key], f"{path}: filter.{key}")
+        values[key] = sizing.positive(table[key], f"{path}: filter.{key}", CapsError)
     if values["c3_units"] != int(values["c3_units"]):
         raise CapsError(f"{path}: filter.c3_units must be a whole number")
     values["c3_units"] = int(values["c3_units"])
@@ -62,15 +56,9 @@ def load_targets(path=sizing.TARGETS):
             size = entry[kind]
             if not isinstance(size, dict) or set(size) != {"w", "l"}:
                 raise CapsError(f"{path}: filter.switch.{group}.{kind} must give w and l")
-            values["switch"][group][kind] = {key: _positive(size[key], f"{path}: filter.switch.{group}.{kind}.{key}")
+            values["switch"][group][kind] = {key: sizing.positive(size[key], f"{path}: filter.switch.{group}.{kind}.{key}", CapsError)
                                              for key in ("w", "l")}
     return values
-
-
-def _positive(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise CapsError(f"{where} must be a positive number")
-    return float(value)
 
 
 def ota_gains(path=OTA_SIZES, names=None):
@@ -87,9 +75,7 @@ def ota_gains(path=OTA_SIZES, names=None):
     for name in names or corners.load():
         row = predictions.get(name)
         value = row.get("gain_mid_db") if isinstance(row, dict) else None
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise CapsError(f"{path}: prediction.{name}.gain_mid_db must be a positive number of dB")
-        found[name] = float(value)
+        found[name] = sizing.positive(value, f"{path}: prediction.{name}.gain_mid_db", CapsError)
     return found
 
 
@@ -250,21 +236,9 @@ def text(result, sources):
 
 def gate_resistances(switch, corner, levels, folder):
     """Resistance of a transmission gate, both devices on, at each level, from one ngspice op."""
-    nmos, pmos = switch["nmos"], switch["pmos"]
-    lines = ["transmission gates", f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0"]
-    for index, level in enumerate(levels):
-        lines += [f"va{index} a{index} 0 {level:g}", f"vb{index} b{index} 0 {level - 1e-3:g}",
-                  f"xn{index} a{index} vdd b{index} vss sg13_hv_nmos w={nmos['w']:g}u l={nmos['l']:g}u ng=1",
-                  f"xp{index} b{index} vss a{index} vdd sg13_hv_pmos w={pmos['w']:g}u l={pmos['l']:g}u ng=1"]
-    lines += [".control", "op"]
-    lines += [f"let r_gate{index} = -1e-3/i(va{index})" for index in range(len(levels))]
-    lines += [f"print r_gate{index}" for index in range(len(levels))] + [".endc", ".end"]
-    deck = "\n".join(lines) + "\n"
-    found = spice.values(spice.bench_text(deck, "", corner, Path(folder) / "gates" / corner.name))
-    names = [f"r_gate{index}" for index in range(len(levels))]
-    if missing := [name for name in names if not (math.isfinite(found.get(name, math.nan)) and found[name] > 0)]:
-        raise CapsError(f"gate resistance at {corner.name}: no value for {', '.join(missing)}")
-    return [found[name] for name in names]
+    gates, _ = sizing.switch_resistances(corner, Path(folder) / "gates",
+                                         [(switch["nmos"], switch["pmos"], level) for level in levels])
+    return gates
 
 
 def largest_c2(values, gain_db_tt, folder=tables.FOLDER):

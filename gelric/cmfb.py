@@ -1,10 +1,9 @@
 """Sizing of lpf_cmfb: sense and refresh capacitors against the folding sinks' gates, and its switches."""
 
 import math
-import tomllib
 from pathlib import Path
 
-from . import corners, lookup, sizing, spice, tables
+from . import corners, lookup, sizing, tables
 from .topology import CMFB_CAPACITORS, CMFB_DEVICES, NMOS
 
 SIZES = Path("design/lpf_cmfb.sizes.toml")
@@ -18,20 +17,14 @@ class CmfbError(ValueError):
 
 
 def load_targets(path=sizing.TARGETS):
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text()).get("cmfb")
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CmfbError(f"{path}: {error}") from error
-    if not isinstance(table, dict):
-        raise CmfbError(f"{path}: no [cmfb]")
+    table = sizing.section(path, "cmfb", CmfbError)
     if extra := sorted(set(table) - set(KEYS) - {"nmos", "pmos"}):
         raise CmfbError(f"{path}: [cmfb] has unknown key {', '.join(extra)}")
     values = {}
     for key in KEYS:
         if key not in table:
             raise CmfbError(f"{path}: [cmfb] has no {key}")
-        values[key] = _positive(table[key], f"{path}: cmfb.{key}")
+        values[key] = sizing.positive(table[key], f"{path}: cmfb.{key}", CmfbError)
     for key in ("division", "refresh"):
         if values[key] >= 1:
             raise CmfbError(f"{path}: cmfb.{key} is {values[key]:g}, a share must be under 1")
@@ -39,14 +32,8 @@ def load_targets(path=sizing.TARGETS):
         switch = table.get(kind)
         if not isinstance(switch, dict) or set(switch) != {"w", "l"}:
             raise CmfbError(f"{path}: [cmfb.{kind}] must give w and l")
-        values[kind] = {key: _positive(switch[key], f"{path}: cmfb.{kind}.{key}") for key in ("w", "l")}
+        values[kind] = {key: sizing.positive(switch[key], f"{path}: cmfb.{kind}.{key}", CmfbError) for key in ("w", "l")}
     return values
-
-
-def _positive(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise CmfbError(f"{where} must be a positive number")
-    return float(value)
 
 
 def gate_capacitance(ota_sizes, targets, corner="tt", folder=tables.FOLDER):
@@ -75,26 +62,10 @@ def counts(unit, gate, division, refresh):
 def on_resistances(values, corner, levels, folder):
     """Resistance of a transmission gate at each level and of an nmos switch at vbcm, from one ngspice op."""
     nmos, pmos = values["nmos"], values["pmos"]
-    vdd = corner.vdd
-    lines = ["switches", f"vdd vdd 0 {vdd:g}", "vss vss 0 0"]
-    for index, level in enumerate(levels["gate"]):
-        lines += [f"va{index} a{index} 0 {level:g}", f"vb{index} b{index} 0 {level - 1e-3:g}",
-                  f"xn{index} a{index} vdd b{index} vss sg13_hv_nmos w={nmos['w']:g}u l={nmos['l']:g}u ng=1",
-                  f"xp{index} b{index} vss a{index} vdd sg13_hv_pmos w={pmos['w']:g}u l={pmos['l']:g}u ng=1"]
-    level = levels["vbcm"]
-    lines += [f"vc c 0 {level:g}", f"vd d 0 {level - 1e-3:g}",
-              f"xs c vdd d vss sg13_hv_nmos w={nmos['w']:g}u l={nmos['l']:g}u ng=1"]
-    lines += [".control", "op"]
-    lines += [f"let r_gate{index} = -1e-3/i(va{index})" for index in range(len(levels["gate"]))]
-    lines += ["let r_vbcm = -1e-3/i(vc)"]
-    lines += [f"print r_gate{index}" for index in range(len(levels["gate"]))] + ["print r_vbcm", ".endc", ".end"]
-    deck = "\n".join(lines) + "\n"
-    text = spice.bench_text(deck, "", corner, Path(folder) / "switches" / corner.name)
-    found = spice.values(text)
-    names = [f"r_gate{index}" for index in range(len(levels["gate"]))] + ["r_vbcm"]
-    if missing := [name for name in names if not (math.isfinite(found.get(name, math.nan)) and found[name] > 0)]:
-        raise CmfbError(f"switch resistance at {corner.name}: no value for {', '.join(missing)}")
-    return [found[name] for name in names[:-1]], found["r_vbcm"]
+    gates, singles = sizing.switch_resistances(corner, Path(folder) / "switches",
+                                               [(nmos, pmos, level) for level in levels["gate"]],
+                                               [(nmos, levels["vbcm"])])
+    return gates, singles[0]
 
 
 def refresh_time_constants(values, refresh_farads, ota_sizes, targets, folder=tables.FOLDER, runs="build/run"):

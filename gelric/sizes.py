@@ -4,9 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from .topology import CELLS, LPF_INSTANCES, Capacitor
-
-INSTANCES = {"lpf": LPF_INSTANCES}
+from .topology import CELLS, Capacitor
 
 TRANSISTOR_KEYS = ("w", "l", "ng")
 CAPACITOR_KEYS = ("w", "l", "units")
@@ -95,7 +93,7 @@ def spice_subckt(sizes, name=None):
     lines = [f".subckt {name or cell.name} {' '.join(cell.ports)}"]
     lines += [instance(part, sizes["device"][part.name]) for part in cell.parts]
     # the cells it holds, with their ports in the order of their symbols
-    for name, (held, nets) in INSTANCES.get(cell.name, {}).items():
-        lines.append(f"{name} {' '.join(nets[port] for port in CELLS[held].ports)} {held}")
+    for instance_name, (held, nets) in cell.instances.items():
+        lines.append(f"{instance_name} {' '.join(nets[port] for port in CELLS[held].ports)} {held}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -58,10 +58,49 @@ class Targets:
             raise AttributeError(name) from None
 
 
-def _number(value, where):
+def positive(value, where, error=None):
+    """value as a float, refused with the caller's error (SizingError by default) unless it is a finite number
+    above zero; toml's true is not 1."""
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise SizingError(f"{where} must be a positive number, not {value!r}")
+        raise (error or SizingError)(f"{where} must be a positive number, not {value!r}")
     return float(value)
+
+
+def section(path, name, error):
+    """[name] of the targets file as a table, for gelric.cmfb and gelric.caps."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text()).get(name)
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as failure:
+        raise error(f"{path}: {failure}") from failure
+    if not isinstance(table, dict):
+        raise error(f"{path}: no [{name}]")
+    return table
+
+
+def switch_resistances(corner, folder, gates=(), singles=()):
+    """Resistance in ohm of each switch fully on, 1 mV across it, from one ngspice operating point.
+
+    gates: (nmos, pmos, level) of transmission gates; singles: (nmos, level) of lone nmos switches; nmos and
+    pmos are {w, l} in um. Returns the two lists of resistances."""
+    lines = ["switches", f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0"]
+    names = []
+    for index, (nmos, pmos, level) in enumerate(gates):
+        lines += [f"va{index} a{index} 0 {level:g}", f"vb{index} b{index} 0 {level - 1e-3:g}",
+                  f"xn{index} a{index} vdd b{index} vss sg13_hv_nmos w={nmos['w']:g}u l={nmos['l']:g}u ng=1",
+                  f"xp{index} b{index} vss a{index} vdd sg13_hv_pmos w={pmos['w']:g}u l={pmos['l']:g}u ng=1"]
+        names.append((f"r_gate{index}", f"va{index}"))
+    for index, (nmos, level) in enumerate(singles):
+        lines += [f"vc{index} c{index} 0 {level:g}", f"vd{index} d{index} 0 {level - 1e-3:g}",
+                  f"xs{index} c{index} vdd d{index} vss sg13_hv_nmos w={nmos['w']:g}u l={nmos['l']:g}u ng=1"]
+        names.append((f"r_single{index}", f"vc{index}"))
+    lines += [".control", "op"] + [f"let {name} = -1e-3/i({source})" for name, source in names]
+    lines += [f"print {name}" for name, _ in names] + [".endc", ".end"]
+    found = spice.values(spice.bench_text("\n".join(lines) + "\n", "", corner, Path(folder) / corner.name))
+    if missing := [name for name, _ in names if not (math.isfinite(found.get(name, math.nan)) and found[name] > 0)]:
+        raise SizingError(f"switch resistance at {corner.name}: no value for {', '.join(missing)}")
+    resistances = [found[name] for name, _ in names]
+    return resistances[:len(gates)], resistances[len(gates):]
 
 
 def _table(value, where):
@@ -90,7 +129,7 @@ def load_targets(path=TARGETS, point="baseline"):
         for key in keys:
             if key not in entries:
                 raise SizingError(f"{path}: [{section}] has no {key}")
-            values[key] = _number(entries[key], f"{path}: {section}.{key}")
+            values[key] = positive(entries[key], f"{path}: {section}.{key}")
 
     # every point is read, so a bad one is found before it is asked for
     points = _table(table.get("point", {}), f"{path}: point")
@@ -99,7 +138,7 @@ def load_targets(path=TARGETS, point="baseline"):
         for key, value in _table(entries, f"{path}: point.{name}").items():
             if key not in values:
                 raise SizingError(f"{path}: point {name} changes {key}, which is no target")
-            changes.setdefault(name, {})[key] = _number(value, f"{path}: point.{name}.{key}")
+            changes.setdefault(name, {})[key] = positive(value, f"{path}: point.{name}.{key}")
     if point not in points:
         raise SizingError(f"{path}: no sizing point {point!r}; there are {', '.join(points) or 'none'}")
     values |= changes.get(point, {})
@@ -111,7 +150,7 @@ def load_targets(path=TARGETS, point="baseline"):
         if set(_table(roles[role], f"{path}: role.{role}")) != set(keys):
             raise SizingError(f"{path}: role {role} must give {' and '.join(keys)}")
         for key in keys:
-            _number(roles[role][key], f"{path}: role.{role}.{key}")
+            positive(roles[role][key], f"{path}: role.{role}.{key}")
 
     fixed = _table(table.get("fixed", {}), f"{path}: fixed")
     if set(fixed) != set(FIXED):
@@ -120,7 +159,7 @@ def load_targets(path=TARGETS, point="baseline"):
         if set(_table(size, f"{path}: fixed.{name}")) != {"w", "l"}:
             raise SizingError(f"{path}: fixed.{name} must give w and l")
         for key in ("w", "l"):
-            _number(size[key], f"{path}: fixed.{name}.{key}")
+            positive(size[key], f"{path}: fixed.{name}.{key}")
 
     if values["vdd_low"] > values["vdd"] or values["swing"] >= values["vcm"] or values["feedback"] >= 1:
         raise SizingError(f"{path}: vdd_low above vdd, a swing past vss or a feedback factor of 1 or more")

@@ -115,6 +115,8 @@ class Cell:
     ports: tuple
     devices: tuple
     capacitors: tuple = ()
+    # the cells it holds: instance name -> (cell, {port of that cell: net})
+    instances: dict = dataclasses.field(default_factory=dict)
 
     @property
     def parts(self):
@@ -235,5 +237,5 @@ LPF_INSTANCES = {
 CELLS = {
     "lpf_ota": Cell("lpf_ota", OTA_PORTS, OTA_DEVICES),
     "lpf_cmfb": Cell("lpf_cmfb", CMFB_PORTS, CMFB_DEVICES, CMFB_CAPACITORS),
-    "lpf": Cell("lpf", LPF_PORTS, LPF_DEVICES, LPF_CAPACITORS),
+    "lpf": Cell("lpf", LPF_PORTS, LPF_DEVICES, LPF_CAPACITORS, LPF_INSTANCES),
 }

@@ -17,7 +17,7 @@ TABLES = ROOT / "build" / "tables"
 TARGETS = ROOT / "design" / "lpf.toml"
 OTA_SIZES = ROOT / "design" / "lpf_ota.sizes.toml"
 ENTRIES = tomllib.loads((CASES / "caps_filter_entries.toml").read_text())
-HAND_TABLES = tomllib.loads((CASES / "caps_tables.toml").read_text())
+WRITTEN_TABLES = tomllib.loads((CASES / "caps_tables.toml").read_text())
 # an OTA so good that 1/A is lost beside 1 in a double
 IDEAL_DB = 400.0
 
@@ -244,24 +244,24 @@ def table_folder(tmp_path, corner, write):
     return folder
 
 
-def hand_table(case, corner):
+def written_table(case, corner):
     def write(path):
-        entry = HAND_TABLES[case]
+        entry = WRITTEN_TABLES[case]
         arrays = {key: np.array(entry[key], float) for key in ("w", "l", "c")}
         tables.save(path, arrays, tables.cap_meta(corners.load()[corner]))
     return write
 
 
-@pytest.mark.parametrize("case", [name for name in HAND_TABLES if name != "good"])
+@pytest.mark.parametrize("case", [name for name in WRITTEN_TABLES if name != "good"])
 @pytest.mark.parametrize("corner", ["tt", "fs_hot"])
 def test_a_garbled_table_fails(values, tmp_path, case, corner):
-    folder = table_folder(tmp_path, corner, hand_table(case, corner))
-    with pytest.raises((caps.CapsError, tables.TableError), match=re.escape(HAND_TABLES[case]["message"])):
+    folder = table_folder(tmp_path, corner, written_table(case, corner))
+    with pytest.raises((caps.CapsError, tables.TableError), match=re.escape(WRITTEN_TABLES[case]["message"])):
         caps.design(values, caps.ota_gains(OTA_SIZES), folder)
 
 
-def test_a_hand_table_that_is_whole_is_read(values, tmp_path):
-    folder = table_folder(tmp_path, "fs_hot", hand_table("good", "fs_hot"))
+def test_a_written_table_that_is_whole_is_read(values, tmp_path):
+    folder = table_folder(tmp_path, "fs_hot", written_table("good", "fs_hot"))
     # 4 um is a third of the way from 1 to 10 um on both axes
     assert caps.units(values, "fs_hot", folder)["unit"] == pytest.approx((4 * 1.6 + 4 * 15.0 + 150.0) / 9 * 1e-15,
                                                                          rel=1e-12)
@@ -332,7 +332,9 @@ def changed_targets(tmp_path, replace):
 
 @pytest.mark.parametrize("row", ENTRIES["refused"], ids=lambda row: row["message"])
 def test_garbled_filter_entry_fails(tmp_path, row):
-    with pytest.raises(caps.CapsError, match=re.escape(row["message"]) + "$"):
+    # the message ends there, or with the value refused where a number is asked for
+    end = ", not [^,]+$" if row["message"].endswith("positive number") else "$"
+    with pytest.raises(caps.CapsError, match=re.escape(row["message"]) + end):
         caps.load_targets(changed_targets(tmp_path, row["replace"]))
 
 

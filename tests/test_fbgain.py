@@ -145,6 +145,14 @@ def test_a_record_that_ends_before_the_readings_fails():
         fbgain.gains(found, at(), STEP)
 
 
+def test_a_record_that_ends_just_after_the_last_reading_is_read():
+    last = at()[-1]
+    kept = TIME < last
+    time = np.concatenate([TIME[kept], [last + 0.5e-9]])
+    found = {name: (time, np.concatenate([vod[kept], [vod[kept][-1]]])) for name, (_, vod) in runs().items()}
+    assert fbgain.gains(found, at(), STEP)["vi1"] == pytest.approx(GAINS)
+
+
 def test_a_missing_run_fails():
     found = runs()
     del found["low"]

@@ -14,7 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gelric.topology import HALVES, LPF_PORTS, LPF_DEVICES, LPF_CAPACITORS, NMOS, TRIM_BITS  # noqa: E402
+from gelric.topology import (CELLS, HALVES, LPF_CAPACITORS, LPF_DEVICES, LPF_INSTANCES, LPF_PORTS, NMOS,  # noqa: E402
+                             TRIM_BITS)
 
 NMOS_SYMBOL = "sg13g2_pr/sg13_hv_nmos.sym"
 PMOS_SYMBOL = "sg13g2_pr/sg13_hv_pmos.sym"
@@ -272,17 +273,17 @@ def gates(sheet):
 
 def held_cells(sheet):
     """lpf_ota above the axis of the halves and lpf_cmfb above it, every pin on a label."""
-    from gelric.topology import LPF_INSTANCES, CELLS
     places = {"x1": (0, -2500), "x2": (0, -3300)}
     for name, (cell, nets) in LPF_INSTANCES.items():
         x, y = places[name]
+        pins = symbol_pins(ROOT / "xschem" / f"{cell}.sym")
+        assert set(pins) == set(CELLS[cell].ports), f"{cell}.sym: pins {sorted(pins)}"
         sheet.lines.append(f"C {{{cell}.sym}} {x} {y} 0 0 {{name={name}}}")
-        for port, (pin_x, pin_y) in symbol_pins(ROOT / "xschem" / f"{cell}.sym").items():
+        for port, (pin_x, pin_y) in pins.items():
             end = pin_x + (40 if pin_x > 0 else -40) if abs(pin_x) > 100 else pin_x
             end_y = pin_y + (40 if pin_y > 0 else -40) if abs(pin_x) <= 100 else pin_y
             sheet.wire(x + pin_x, y + pin_y, x + end, y + end_y, nets[port])
             sheet.label(x + end, y + end_y, nets[port], left=pin_x <= 0)
-        assert set(symbol_pins(ROOT / "xschem" / f"{cell}.sym")) == set(CELLS[cell].ports)
 
 
 def symbol_pins(path):

@@ -1,4 +1,4 @@
-# cap_cmim tables written by hand, each saved as the table of one corner in place of the built one;
+# cap_cmim tables written for these tests, each saved as the table of one corner in place of the built one;
 # c holds one row a width, in F
 
 [good]
