@@ -43,13 +43,14 @@ xc3n outn vss cap_cmim w=4u l=4u m={nload}
 xclp outp vss cap_cmim w={wload} l={wload}
 xcln outn vss cap_cmim w={wload} l={wload}
 
-* for the operating point only, opened before the first edge: the outputs at the level, the inputs at vcmi
-* and an ideal common-mode loop
-vhold hold 0 pwl(0 {vdd} 1n {vdd} 2n 0)
+* for the start only, opened in the first p1: the outputs at the level, the inputs at vcmi and an ideal
+* common-mode loop. The operating point is solved with both outputs at vcm and the OTA slews them to the
+* level in the first 100 ns, because at +1.6 V the extracted cells' operating point did not always converge.
+vhold hold 0 pwl(0 {vdd} 300n {vdd} 301n 0)
 sfp outp rxp hold 0 switch
-vfp rxp inn dc {vcm + level/2 - vcmi}
+vfp rxp inn pwl(0 {vcm - vcmi} 100n {vcm + level/2 - vcmi})
 sfn outn rxn hold 0 switch
-vfn rxn inp dc {vcm - level/2 - vcmi}
+vfn rxn inp pwl(0 {vcm - vcmi} 100n {vcm - level/2 - vcmi})
 bcm cmaux 0 v = v(vbcm) + 2*((v(outp) + v(outn))/2 - v(vcm))
 saux cmaux cmfb hold 0 switch
 

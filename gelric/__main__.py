@@ -106,6 +106,19 @@ def nets(arguments):
         print(f"{net:12s} {value:9.3f} fF")
 
 
+def pair(text):
+    nets = text.split(":")
+    if len(nets) != 2 or not all(nets) or nets[0] == nets[1]:
+        raise argparse.ArgumentTypeError(f"{text!r} is not two nets as NET:OTHER")
+    return tuple(nets)
+
+
+def couplings(arguments):
+    found = extracted.between(Path(arguments.netlist).read_text(), arguments.cell, arguments.pairs)
+    for (net, other), value in found.items():
+        print(f"{net:12s} {other:12s} {value:9.3f} fF")
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python -m gelric")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -170,6 +183,12 @@ def main():
     command.add_argument("nets", nargs="+")
     command.add_argument("--cell", default="lpf_ota")
     command.set_defaults(run=nets)
+
+    command = commands.add_parser("couplings", help="wiring capacitance between pairs of nets of an extracted netlist")
+    command.add_argument("netlist")
+    command.add_argument("pairs", nargs="+", type=pair, metavar="NET:OTHER")
+    command.add_argument("--cell", default="lpf_ota")
+    command.set_defaults(run=couplings)
 
     arguments = parser.parse_args()
     try:

@@ -71,3 +71,13 @@ def totals(text, cell, nets=None):
     if missing:
         raise ExtractedError(f"no net {', '.join(missing)} in the extracted {cell}")
     return {net: summed[net] for net in nets}
+
+
+def between(text, cell, pairs):
+    """{(net, other net): fF between the two} for each pair; a net that the netlist lacks is an error."""
+    found = couplings(text, cell)
+    present = {net for net, _ in found}
+    missing = sorted({net for pair in pairs for net in pair if net not in present})
+    if missing:
+        raise ExtractedError(f"no net {', '.join(missing)} in the extracted {cell}")
+    return {(net, other): found.get((net, other), 0.0) for net, other in pairs}

@@ -9,7 +9,7 @@ from .topology import CELLS, Capacitor
 TRANSISTOR_KEYS = ("w", "l", "ng")
 CAPACITOR_KEYS = ("w", "l", "units")
 # what the sizing tool notes beside a size, read by nothing else
-NOTE_KEYS = ("gm_id", "id_ua")
+NOTE_KEYS = ("gm_id", "id_ua", "sigma_mv")
 
 
 class SizesError(ValueError):

@@ -30,14 +30,17 @@ SECTIONS = {
     "settling": ("load_pf", "feedback", "slew_v_per_us", "tau_ns"),
     "gain": ("least_db", "guard_db"),
     "current": ("budget_ua",),
-    "fingers": ("widest_um",),
+    "fingers": ("widest_um", "mirror"),
 }
 ROLES = {
     "input": ("l",), "source": ("gm_id", "l"), "tail_cascode": ("gm_id", "l"), "sink": ("gm_id", "l"),
     "nmos_cascode": ("gm_id",), "pmos_cascode": ("gm_id",), "reference": ("gm_id", "l"),
-    "pmos_bias_diode": ("l",), "nmos_bias_diode": ("l",),
+    "pmos_bias_diode": ("l",), "nmos_bias_diode": ("l",), "replica": ("sigma_mv",),
 }
 FIXED = ("MI1", "MI2", "MS1", "MS2", "MS3", "MS4", "MS5", "MS6")
+MISMATCH = Path("libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib")
+# the replica grows in steps of this length, up to the longest table length
+REPLICA_STEP = 0.5
 
 
 class SizingError(ValueError):
@@ -103,6 +106,40 @@ def switch_resistances(corner, folder, gates=(), singles=()):
     return resistances[:len(gates)], resistances[len(gates):]
 
 
+def pelgrom(model, path=None):
+    """The kit's threshold mismatch coefficient of a device in V um, sigma(delta vth) times sqrt(w l)."""
+    try:
+        path = Path(path) if path else spice.kit_root() / MISMATCH
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError, spice.SimulationError) as error:
+        raise SizingError(f"{path or MISMATCH}: {error}") from error
+    name = model.replace("sg13_", "sg13g2_") + "_delvto_mm"
+    found = re.findall(rf"^\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise SizingError(f"{path}: {len(found)} values of {name}")
+    try:
+        return positive(spice.number(found[0]), f"{path}: {name}")
+    except ValueError as error:
+        raise SizingError(f"{path}: {name} {error}") from error
+
+
+def replica_lengths(start, least_area, longest, area_at):
+    """Lengths from start up in steps of REPLICA_STEP until area_at(length), in um2, reaches least_area.
+
+    Each next length is the one whose area would reach it if the area grew as the square of the length.
+    Returns the length and its area; none up to the longest is an error."""
+    length = start
+    while True:
+        area = area_at(length)
+        if area >= least_area:
+            return length, area
+        if length >= longest:
+            raise SizingError(f"the replica reaches {area:.2f} um2 at {length:g} um, under the {least_area:.2f} um2 "
+                              f"that its sigma target needs, and no longer length is tabled")
+        wanted = length * math.sqrt(least_area / area)
+        length = min(longest, max(length + REPLICA_STEP, math.ceil(wanted / REPLICA_STEP - 1e-9) * REPLICA_STEP))
+
+
 def _table(value, where):
     if not isinstance(value, dict):
         raise SizingError(f"{where} must be a table, not {value!r}")
@@ -161,6 +198,8 @@ def load_targets(path=TARGETS, point="baseline"):
         for key in ("w", "l"):
             positive(size[key], f"{path}: fixed.{name}.{key}")
 
+    if values["mirror"] != int(values["mirror"]):
+        raise SizingError(f"{path}: fingers.mirror must be a whole number, not {values['mirror']:g}")
     if values["vdd_low"] > values["vdd"] or values["swing"] >= values["vcm"] or values["feedback"] >= 1:
         raise SizingError(f"{path}: vdd_low above vdd, a swing past vss or a feedback factor of 1 or more")
     return Targets(values, roles, fixed, point)
@@ -489,8 +528,9 @@ def sized(targets, cascode_lengths, folder=tables.FOLDER, corner="tt"):
 
     # bias generator: scaled copies of the devices they bias, and two diodes that set the cascode gates
     ratio = ibias / branch
+    mirror = int(targets.mirror)
     for name in ("MP2", "MP4", "MP5"):
-        place(name, sizes["M7a"]["w"] * ratio, source["l"], 1, source["gm_id"], ibias)
+        place(name, sizes["M7a"]["w"] * ratio, source["l"], mirror, source["gm_id"], ibias)
     for name in ("MP2c", "MP4c", "MP5c"):
         place(name, sizes["M9a"]["w"] * ratio, length_p, 1, cascode_p["gm_id"], ibias)
     def diode(name, model, length, vgs, current):
@@ -508,7 +548,7 @@ def sized(targets, cascode_lengths, folder=tables.FOLDER, corner="tt"):
         sizes[name] = {"w": width, "l": length, "ng": 1}
         notes[name] = {"gm_id": ask(table, "ratio", "gm_id", length, vgs, vgs), "id_ua": current * 1e6}
 
-    # the replica of the sinks gives their gate voltage at the nominal current
+    # the replica of the sinks first at their length and table gate voltage; it is sized again below
     vgs_sink = ask(nmos, "vgs_for_gm_id", sink["gm_id"], sink["l"], vds_sink, 0.0)
     diode("MN5", NMOS, sink["l"], vgs_sink, ibias)
 
@@ -516,7 +556,7 @@ def sized(targets, cascode_lengths, folder=tables.FOLDER, corner="tt"):
     vgs_reference = ask(nmos, "vgs_for_gm_id", reference["gm_id"], reference["l"], 0.8, 0.0)
     density = ask(nmos, "lookup", "id_w", reference["l"], vgs_reference, 0.0, vgs=vgs_reference)
     for name in ("MB1", "MB2", "MB3"):
-        place(name, ibias / density, reference["l"], 1, reference["gm_id"], ibias)
+        place(name, ibias / density, reference["l"], mirror, reference["gm_id"], ibias)
 
     vsg_diode = vsg_cascode_p + vsd_source
     diode("MP3", PMOS, roles["pmos_bias_diode"]["l"], vsg_diode, ibias)
@@ -524,6 +564,21 @@ def sized(targets, cascode_lengths, folder=tables.FOLDER, corner="tt"):
 
     for name, size in targets.fixed.items():
         sizes[name] = {"w": float(size["w"]), "l": float(size["l"]), "ng": 1}
+
+    # The replica draws what MP5 gives it at the gate voltage that the sinks take in the operating point, so
+    # that vbcm equals cmfb there, and is long enough that its own threshold mismatch stays within the target.
+    circuit = Circuit(sizes, corner, targets.vdd, folder)
+    nodes, _ = operating_point(circuit, targets.vcmi, targets.vcm, ibias)
+    replica_current = circuit.stack("MP5", "MP5c", nodes["vbp"], nodes["cmfb"], nodes["vbpc"])[0]
+    coefficient = pelgrom(NMOS) * 1e3
+    least_area = (coefficient / roles["replica"]["sigma_mv"]) ** 2
+
+    def replica_area(length):
+        diode("MN5", NMOS, length, nodes["cmfb"], replica_current)
+        return sizes["MN5"]["w"] * length
+
+    _, area = replica_lengths(sink["l"], least_area, max(tables.LENGTHS[NMOS]), replica_area)
+    notes["MN5"]["sigma_mv"] = coefficient / math.sqrt(area)
 
     for name, size in sizes.items():
         if size["w"] / size["ng"] < NARROWEST:
@@ -589,6 +644,8 @@ def text(result, targets, source=TARGETS):
         if name in result["notes"]:
             note = result["notes"][name]
             lines += [f"gm_id = {note['gm_id']:.2f}", f"id_ua = {note['id_ua']:.2f}"]
+            if "sigma_mv" in note:
+                lines.append(f"sigma_mv = {note['sigma_mv']:.2f}")
     lines += ["", "# predicted ota_ac figures and vdd current (with the reference), a row per corner and supply"]
     for row, figures in result["predictions"].items():
         lines.append(f"[prediction.{row}]")

@@ -165,7 +165,8 @@ proc lay::wire1h {y x1 x2 {width 0.26}} {
 #   w l      finger width and gate length
 #   columns  net of each source/drain column, left to right (fingers + 1)
 #   gates    {net side} of each finger, side t or b: where its contact bar is
-#   options  -rails {net ...}      metal2 rails over the diffusion, bottom up
+#   options  -rails {net ...}      metal2 rails over the diffusion, bottom up;
+#                                  a level of several nets draws them side by side
 #            -extend {net y ...}   metal1 of that net's columns runs on to height y
 # A column joins a bar of its own net when every gate beside it on that
 # side belongs to that bar. Returns a dict of the drawn geometry.
@@ -331,22 +332,32 @@ proc lay::mos {kind x0 y0 w l columns gates args} {
             }
         }
         set index 0
-        foreach net $option(-rails) {
+        foreach level $option(-rails) {
             set y [g [expr {$low + $index * $step}]]
-            set xs {}
-            for {set i 0} {$i <= $fingers} {incr i} {
-                if {[lindex $columns $i] eq $net} {lappend xs [lindex $centers $i]}
+            set level_rails {}
+            foreach net $level {
+                set xs {}
+                for {set i 0} {$i <= $fingers} {incr i} {
+                    if {[lindex $columns $i] eq $net} {lappend xs [lindex $centers $i]}
+                }
+                if {$xs eq {}} {error "mos: rail $net has no column"}
+                foreach x $xs {via1 $x $y}
+                set start [lindex $xs 0]
+                set end [lindex $xs end]
+                if {$end - $start < 0.25} {
+                    set start [expr {($start + $end) / 2.0 - 0.125}]
+                    set end [expr {$start + 0.25}]
+                }
+                wire2 $y $start $end $rail_width
+                lappend level_rails [list $net $y [g [expr {$start - 0.15}]] [g [expr {$end + 0.15}]]]
             }
-            if {$xs eq {}} {error "mos: rail $net has no column"}
-            foreach x $xs {via1 $x $y}
-            set start [lindex $xs 0]
-            set end [lindex $xs end]
-            if {$end - $start < 0.25} {
-                set start [expr {($start + $end) / 2.0 - 0.125}]
-                set end [expr {$start + 0.25}]
+            set level_rails [lsort -real -index 2 $level_rails]
+            for {set i 1} {$i < [llength $level_rails]} {incr i} {
+                if {[lindex $level_rails $i 2] - [lindex $level_rails [expr {$i - 1}] 3] < 0.21} {
+                    error "mos: rails [lindex $level_rails [expr {$i - 1}] 0] and [lindex $level_rails $i 0] meet"
+                }
             }
-            wire2 $y $start $end $rail_width
-            lappend rails [list $net $y [g [expr {$start - 0.15}]] [g [expr {$end + 0.15}]]]
+            lappend rails {*}$level_rails
             incr index
         }
     }

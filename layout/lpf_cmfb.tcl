@@ -105,8 +105,10 @@ for {set i 0} {$i < $rows} {incr i} {
     if {[string index [code $i 1] 0] eq "S"} {lappend joined_rows $i}
 }
 
-# channel A runs between columns 0 and 1, channel B mirrors it between 2 and 3
-set preference {outn outp cmfb ron rop rgn rgp}
+# Channel A runs between columns 0 and 1, channel B mirrors it between 2 and 3. The n half's nets run
+# left of cmfb and the p half's right of it, in both channels, so that no net has its mirror net beside
+# it; the refresh nets keep away from the outputs of the other half.
+set preference {outn ron rgn cmfb rgp rop outp}
 set present {cmfb}
 for {set i 0} {$i < $rows} {incr i} {
     foreach j {0 1} {
@@ -117,6 +119,12 @@ for {set i 0} {$i < $rows} {incr i} {
 set channel_nets {}
 foreach net $preference {
     if {$net in $present} {lappend channel_nets $net}
+}
+foreach net $channel_nets {
+    set side [expr {[lsearch $channel_nets $net] - [lsearch $channel_nets cmfb]}]
+    if {$side != 0 && ($side < 0) != ([string index $net end] eq "n")} {
+        error "$net runs on the wrong side of cmfb in the channels"
+    }
 }
 
 # x of the columns, from the dummy column -1 to the dummy column 4
@@ -337,18 +345,19 @@ set bus_top [expr {$bus_y(cmfb) + 0.15}]
 
 # The two channels' tracks of each pair join on two rows, twisted at the axis: the first net of the
 # pair on the lower row on the left and the upper one on the right, the second the other way round.
-# The outputs join above the array, on their way to the top edge; the refresh nets join below it, so
-# that their tracks stop at their highest unit. The refresh pairs put their n net first, which leaves
-# rop and rgp a few tenths of a fF less than the other way round.
+# A vss row runs between the two. The outputs join above the array, on their way to the top edge; the
+# refresh nets join below it, so that their tracks stop at their highest unit. The refresh pairs put
+# their n net first, which leaves rgp half a fF less than the other way round and rop within 0.1 fF.
 proc join_rows {pairs bottom} {
-    global join_low join_high bus_pitch
+    global join_low join_high join_shield bus_pitch
     set index 0
     foreach {first second} $pairs {
         set join_low($first) [lay::g [expr {$bottom + $index * $bus_pitch}]]
-        set join_high($first) [lay::g [expr {$join_low($first) + $bus_pitch}]]
+        set join_shield($first) [lay::g [expr {$join_low($first) + $bus_pitch}]]
+        set join_high($first) [lay::g [expr {$join_low($first) + 2 * $bus_pitch}]]
         set join_low($second) $join_high($first)
         set join_high($second) $join_low($first)
-        incr index 2
+        incr index 3
     }
     return [expr {$bottom + ($index - 1) * $bus_pitch}]
 }
@@ -666,6 +675,15 @@ if {$outer_right > $tie_x + 0.2 + 1e-6} {
         foreach side {-1 1} {
             lay::wire1h $row_y($k) [expr {$side * ($tie_x - 0.15)}] [expr {$side * ($outer_right - 0.2)}] 0.3
         }
+    }
+}
+# the vss rows between the joins, parted where the second net of the pair steps across, out to the ring
+foreach {first second} $pairs {
+    set y $join_shield($first)
+    foreach side {-1 1} {
+        set end [expr {$side * ($outer_right - 0.2)}]
+        lay::wire2 $y [expr {$side * 0.55}] $end
+        lay::via1 $end $y
     }
 }
 lassign $nmos_ring(p) left bottom right top

@@ -136,6 +136,21 @@ proc merged {name type devices columns_list gates_list device_rails} {
     dict set sizes $name w [expr {[lay::finger $sizes $first] * [llength $gates_list]}]
 }
 
+# mirror devices as source-drain-source units on one diffusion, in the given order, a dummy at each end
+proc mirror_row {name type units source gate side rail_levels} {
+    set row_columns [list $source]
+    set row_gates {}
+    set devices {}
+    foreach {device drain} $units {
+        if {[fingers $device] % 2} {error "$device: ng must be even to end on $source"}
+        lappend devices $device
+        lappend row_columns {*}[lrange [lay::alternate $source $drain [fingers $device]] 1 end]
+        lappend row_gates {*}[lay::repeat [list $gate $side] [fingers $device]]
+    }
+    merged $name $type $devices $row_columns $row_gates $rail_levels
+    end_dummies $name [expr {$side eq "t" ? "b" : "t"}]
+}
+
 # top pmos row: gates on vbp below, sources up to the ring
 foreach name {M7a M7b} {
     if {[fingers $name] % 4} {error "$name: the common-centroid source row needs ng a multiple of 4"}
@@ -164,9 +179,9 @@ lappend source_gates {vdd t}
 # pa and pb each lie between a tailc rail and the other one, and vdd rails shield the stack
 merged sources p {M7a M7b M0} $source_columns $source_gates \
     [fitting [fw M7a] {{vdd tailc pa pb tailc vdd} {tailc pa pb tailc} {pa tailc pb}}]
-foreach {name drain} {MP2 np2 MP4 np4 MP5 np5} {
-    device $name p [lay::alternate vdd $drain [fingers $name]] vbp b [list $drain]
-}
+# the bias sources in one row, the reference MP2 in the middle
+set pmos_mirrors {MP4 np4 MP2 np2 MP5 np5}
+mirror_row mirrors_p p $pmos_mirrors vdd vbp b {np4 np2 np5}
 
 # second pmos row: gates on vbpc above
 device M9a p [lay::alternate pa outn [fingers M9a]] vbpc t {pa outn pa outn}
@@ -210,11 +225,10 @@ lappend sink_gates {vss b}
 # vss rails shield fa and fb from the cmfb bar above and the ring below
 merged sinks n {M3a M3b} $sink_columns $sink_gates \
     [fitting [fw M3a] {{vss fa fb fa fb vss} {fa fb fa fb} {fa fb}}]
-foreach {name drain} {MB1 ibias MB2 vbp} {
-    device $name n [lay::alternate vss $drain [fingers $name]] ibias t
-}
-device MB3 n [mirror [lay::alternate vss vbpc [fingers MB3]]] ibias t
-device MN5 n [lay::alternate vss vbcm [fingers MN5]] vbcm t
+# the bias sinks in one row, the diode MB1 in the middle; the drains of a unit meet on one rail level
+mirror_row mirrors_n n {MB2 vbp MB1 ibias MB3 vbpc} vss ibias t {{vbp vbpc}}
+device MN5 n [mirror [lay::alternate vss vbcm [fingers MN5]]] vbcm t
+end_dummies MN5 b
 
 # input pair: units of two fingers sharing a drain, a dummy at each end
 foreach name {M1a M1b} {
@@ -251,16 +265,17 @@ proc tallest {names} {
     foreach name $names {set most [expr {max($most, [fw $name])}]}
     return $most
 }
-set row_p1 {MP5 MP4 sources MP2}
-set row_p2 {MP5c MP4c M9a MI1 MS6 MS5 M0c MP3 M9b MP2c}
+set row_p1 {mirrors_p sources}
+set row_p2 {MP4c MP2c MP5c M9a MI1 MS6 MS5 M0c MP3 M9b}
 set row_n1 {MS3 MS2 MS1 MI2 MS4 M5a MN4 M5b}
-set row_n2 {MB2 MB1 MN5 sinks MB3}
+set row_n2 {MN5 sinks mirrors_n}
+set row_n2_low {MN5 mirrors_n}
 set row_inner {MI1 MS6 MS5}
 set switches {MS4 MI2 MS1 MS2 MS3}
 
-# room for the wiring above the switches, below the bias devices and above the power-down devices
+# room for the wiring above the switches, above the bias devices and above the power-down devices
 set n1_height [expr {max([tallest $row_n1], [tallest $switches] + 2.8)}]
-set n2_height [expr {max([tallest $row_n2], [tallest {MB1 MB2 MN5}] + 1.05)}]
+set n2_height [expr {max([tallest $row_n2], [tallest $row_n2_low] + 0.6)}]
 set p2_height [expr {max([tallest $row_p2], [tallest $row_inner] + 1.6)}]
 
 # x placement
@@ -284,11 +299,20 @@ proc middle {name} {
     return [expr {$x0($name) + [span $name] / 2.0}]
 }
 
-# top pmos row, the sources centred
+# from the left end of a row to the middle of the columns of a net, or to the first of them
+proc offset {name net {which middle}} {
+    global columns sizes
+    set indices [lsearch -all $columns($name) $net]
+    if {$indices eq {}} {error "$name has no $net column"}
+    if {$which eq "first"} {set indices [lindex $indices 0]}
+    set sum 0
+    foreach index $indices {set sum [expr {$sum + $index}]}
+    return [expr {0.15 + $sum / double([llength $indices]) * [lay::pitch [lay::size $sizes $name l]]}]
+}
+
+# top pmos row, the sources centred, the bias sources to the left
 set x0(sources) [lay::g [expr {-[span sources] / 2.0}]]
-place_left MP4 $x0(sources)
-place_left MP5 $x0(MP4)
-place_right MP2 [right sources]
+place_left mirrors_p $x0(sources)
 set pitch_sources [lay::pitch [lay::size $sizes sources l]]
 set middle_pa [expr {$x0(sources) + 0.15 + [lsearch $columns(sources) pa] * $pitch_sources}]
 
@@ -309,14 +333,15 @@ set x0(M9b) [lay::g [expr {-$edge}]]
 set x [expr {[right M9a] + $end_left - $gap}]
 foreach name {MI1 MS6 MS5} {set x [expr {[place_right $name $x] + $inner_gap - $gap}]}
 set x0(MP3) [lay::g [expr {([right M0c] + $x0(M9b) - [span MP3]) / 2.0}]]
-# each bias cascode under its source; where M9a or M9b push the cascode out, the source follows
-set x0(MP4c) [lay::g [expr {min([middle MP4] - [span MP4c] / 2.0, $x0(M9a) - $gap - [span MP4c])}]]
-set x0(MP4) [lay::g [expr {min($x0(MP4), [middle MP4c] - [span MP4] / 2.0)}]]
-place_left MP5 $x0(MP4)
-set x0(MP5c) [lay::g [expr {min([middle MP5] - [span MP5c] / 2.0, $x0(MP4c) - $gap - [span MP5c])}]]
-set x0(MP5) [lay::g [expr {min($x0(MP5), [middle MP5c] - [span MP5] / 2.0)}]]
-set x0(MP2c) [lay::g [expr {max([middle MP2] - [span MP2c] / 2.0, [right M9b] + $gap)}]]
-set x0(MP2) [lay::g [expr {max($x0(MP2), [middle MP2c] - [span MP2] / 2.0)}]]
+# each bias cascode under its source, from the inside out; where M9a pushes the inner one out, the row follows
+lassign [lrange $pmos_mirrors end-1 end] name drain
+set wanted [expr {$x0(mirrors_p) + [offset mirrors_p $drain] - [span ${name}c] / 2.0}]
+set x0(mirrors_p) [lay::g [expr {$x0(mirrors_p) + min(0.0, $x0(M9a) - $gap - [span ${name}c] - $wanted)}]]
+set x $x0(M9a)
+foreach {drain name} [lreverse $pmos_mirrors] {
+    set x0(${name}c) [lay::g [expr {min($x0(mirrors_p) + [offset mirrors_p $drain] - [span ${name}c] / 2.0, $x - $gap - [span ${name}c])}]]
+    set x $x0(${name}c)
+}
 
 # input pair centred
 set x0(pair) [lay::g [expr {-[span pair] / 2.0}]]
@@ -329,9 +354,9 @@ if {[right MN4] + $gap > $x0(M5b)} {error "MN4 does not fit between M5a and M5b"
 set x [expr {$x0(M5a) - 0.5}]
 foreach name {MS4 MI2 MS1 MS2 MS3} {set x [place_left $name $x]}
 
-# lower nmos row: the sinks centred, bias devices to the left beyond the cmfb lane and one to the right
+# lower nmos row: the sinks centred, MN5 to the left, the bias sinks to the right
 set x0(sinks) [lay::g [expr {-[span sinks] / 2.0}]]
-# the lanes of the bias nets left of the signal path, cmfb, pdb and pd clear of those the bias cascodes fix
+# the lanes of the bias nets left of the signal path, cmfb, pdb, pd and ibias clear of those the bias cascodes fix
 proc column_at {name net} {
     global x0 columns sizes
     set index [lsearch $columns($name) $net]
@@ -346,19 +371,25 @@ proc clear_of {x others} {
 }
 set x_vbcm [column_at MP5c vbcm]
 set x_vbnc [column_at MP4c vbnc]
-set x_vbp [lay::g [expr {$x0(MP5c) - 0.5}]]
-set taken [list $x_vbcm $x_vbnc $x_vbp]
+set taken [list $x_vbcm $x_vbnc]
 set x [expr {$x0(M5a) - 0.9}]
-foreach net {cmfb pdb pd} {
+foreach net {cmfb pdb pd ibias} {
     while {![clear_of $x $taken]} {set x [expr {$x - 0.05}]}
     set x_$net [lay::g $x]
     lappend taken $x
     set x [expr {$x - 0.6}]
 }
-set x [expr {min($x0(sinks), $x_cmfb - 0.55)}]
-foreach name {MN5 MB1 MB2} {set x [place_left $name $x]}
-# MB3 beyond M5b, so that its vbpc lane keeps clear of the fb and outp lanes
-place_right MB3 [expr {max([right sinks], [right M5b])}]
+# beside the sinks, clear of the fold lanes and the sink rails carried out to them, so that fa and fb see the same
+set fold_x 1e9
+foreach index [lsearch -all $columns(M5a) fa] {
+    set x [expr {$x0(M5a) + 0.15 + $index * [lay::pitch [lay::size $sizes M5a l]]}]
+    if {abs($x) < abs($fold_x)} {set fold_x $x}
+}
+set clear [expr {max([right sinks], abs($fold_x) + 0.15) + $gap}]
+set x0(MN5) [lay::g [expr {-$clear - [span MN5]}]]
+# the vbp lane rises from the first drain of the bias sinks, clear of M9b and of the mirror image of the cmfb lane
+set x [expr {max([right M9b] + 0.65, 0.6 - $x_cmfb)}]
+set x0(mirrors_n) [lay::g [expr {max($clear, $x - [offset mirrors_n vbp first])}]]
 
 # y placement, bottom up
 set y 0.0
@@ -409,8 +440,10 @@ draw pair $x0(pair) $y_pair
 foreach name $row_n1 {
     draw $name $x0($name) $y_n1 -extend [list vss $ring_centre_n_top]
 }
+# the bias devices at the foot of the row, under the cmfb strip
 foreach name $row_n2 {
-    draw $name $x0($name) [expr {$y_n2_top - [fw $name]}] -extend [list vss $ring_centre_n_bottom]
+    set y0 [expr {$name in $row_n2_low ? $y_n2_top - $n2_height : $y_n2_top - [fw $name]}]
+    draw $name $x0($name) $y0 -extend [list vss $ring_centre_n_bottom]
 }
 
 # geometry of the drawn devices
@@ -449,10 +482,6 @@ proc bar_box {name net} {
 proc bar_mid {name net} {
     global placed
     return [lay::bar_y $placed($name) $net]
-}
-proc bar_centre {name net} {
-    lassign [bar_box $name $net] left - right
-    return [mid $left $right]
 }
 proc geometry {name key} {
     global placed
@@ -553,19 +582,37 @@ proc widen {name nets} {
 widen sources {pa pb}
 widen sinks {fa fb}
 
+# the lone drains of the bias sinks widen on short fingers, to keep the least metal1 area (M1.d)
+set height [expr {[fw mirrors_n] - 0.04}]
+set half [expr {max(0.105, ceil(0.05 / $height / 0.005) * 0.005)}]
+foreach net {vbp vbpc} {
+    foreach x [lay::columns_of $placed(mirrors_n) $net] {
+        lay::rect m1 [expr {$x - $half}] [expr {[geometry mirrors_n y0] + 0.02}] [expr {$x + $half}] [expr {[geometry mirrors_n y1] - 0.02}]
+    }
+}
+
 # gate strips
 set y_vbp [strip $row_p1 vbp]
-set p2_top {MP5c MP4c M9a M0c MP3 M9b MP2c}
+set p2_top {MP4c MP2c MP5c M9a M0c MP3 M9b}
 set y_vbpc_strip [lay::g [expr {$y_p2_top + 0.81}]]
 foreach name $p2_top {
     lassign [bar_box $name vbpc] xl yl xr yh
     lay::rect m1 $xl $yl $xr [expr {$y_vbpc_strip + 0.13}]
 }
-set y_vbnc [strip {M5a MN4 M5b} vbnc [expr {$x0(M5a) - 0.7}]]
-set y_cmfb [strip {sinks} cmfb [expr {$x_cmfb - 0.25}]]
+# the vbnc and cmfb strips reach as far right as their lanes on the left need
+set y_vbnc [strip {M5a MN4 M5b} vbnc [expr {$x0(M5a) - 0.7}] [expr {0.7 - $x0(M5a)}]]
+set y_cmfb [strip {sinks} cmfb [expr {$x_cmfb - 0.25}] [expr {0.25 - $x_cmfb}]]
 set y_pd [strip {MS3 MS2 MS1 MI2 MS4} pd]
-set y_ibias [strip {MB2 MB1} ibias]
+set y_ibias [bar_mid mirrors_n ibias]
 set y_pdb [strip {MS6 MS5} pdb]
+
+# the lanes of each pair run over the same heights, so that each crosses the other's rails as its mirror does
+proc heights {pieces} {
+    set ys [lsort -real [concat {*}$pieces]]
+    return [list [lindex $ys 0] [lindex $ys end]]
+}
+set upper_ends [lindex [heights [list [rails_y sources pa] [rails_y sources pb]]] end]
+set fold_ends [heights [list [rails_y sinks fa] [rails_y sinks fb] [rails_y pair fa] [rails_y pair fb]]]
 
 # signal path, each half
 foreach side {a b} sign {-1 1} {
@@ -597,9 +644,9 @@ foreach side {a b} sign {-1 1} {
             if {$y < $y_p2_top} {lay::wire2 $y [expr {min($upper_x, $left + 0.15)}] [expr {max($upper_x, $right - 0.15)}]}
         }
     }
-    lane $upper $upper_x $upper_ys
+    lane $upper $upper_x $upper_ys $upper_ends
     carry pair $fold $fold_x
-    lane $fold $fold_x [concat [rails_y sinks $fold] [rails_y M5$side $fold] [rails_y pair $fold]]
+    lane $fold $fold_x [concat [rails_y sinks $fold] [rails_y M5$side $fold] [rails_y pair $fold]] $fold_ends
     set port_x($out) $out_x
 }
 
@@ -619,23 +666,11 @@ lane inn $input_x {} [list $y_inputs [bar_mid pair inp]]
 
 # lanes of the bias nets, left of the signal path
 if {$x_vbcm != [column MP5c vbcm] || $x_vbnc != [column MP4c vbnc]} {error "the bias lanes moved after placement"}
-lassign [bar_box MB2 ibias] left
-lassign [bar_box MB1 ibias] - - right
-set x_ibias ""
-for {set x [expr {$left + 0.3}]} {$x <= $right - 0.3} {set x [expr {$x + 0.05}]} {
-    set clear 1
-    foreach other [list $x_vbp $x_vbcm $x_vbnc $x_pd $x_pdb $x_cmfb] {
-        if {abs($other - $x) < 0.6} {set clear 0}
-    }
-    if {$clear} {
-        set x_ibias [lay::g $x]
-        break
-    }
-}
-if {$x_ibias eq ""} {error "ibias: no room for its lane"}
 
 # cascode bias stacks: the trunk stands near the source of the cascode
-foreach {top bottom net} {MP4 MP4c np4 MP5 MP5c np5 MP2 MP2c np2} {
+foreach {name net} $pmos_mirrors {
+    set top mirrors_p
+    set bottom ${name}c
     set x [column $bottom $net]
     set ys [concat [rails_y $bottom $net] [rails_y $top $net]]
     set low [expr {max($x0($top), $x0($bottom)) + 0.15}]
@@ -652,14 +687,21 @@ lay::via1 $x $y_vbp
 # a metal2 wire, kept as far from the lanes as their metal2 pads need
 lappend lanes [list vbp $x [rails_y MP2c vbp] $y_vbp 0.65]
 
-# MB3 at the far right reaches the vbpc strip on its own lane
-set x [column MB3 vbpc]
-set x_vbpc [free_x vbpc [near $x $x [expr {$x + 2.0}]] [list [geometry MB3 y0] $y_vbpc_strip]]
+# the bias sinks at the right reach the vbp and vbpc strips on lanes of their own
+set x_vbp [column mirrors_n vbp]
+set x [column mirrors_n vbpc]
+set x_vbpc [free_x vbpc [near $x $x [expr {$x + 2.0}]] [list [geometry mirrors_n y0] $y_vbpc_strip]]
 
 # bias strips reach their lanes
-lay::wire1h $y_vbp [expr {$x_vbp - 0.25}] [lindex [bar_box MP5 vbp] 0]
-lay::wire1h $y_vbp [lindex [bar_box MP2 vbp] 2] [expr {max([column MP2c vbp] + 0.25, [lindex [bar_box MP2 vbp] 2])}]
-lay::wire1h $y_vbpc_strip [lindex [bar_box MP5c vbpc] 0] [expr {max($x_vbpc + 0.25, [lindex [bar_box MP2c vbpc] 2])}]
+lay::wire1h $y_vbp [lindex [bar_box sources vbp] 2] [expr {$x_vbp + 0.25}]
+set left 1e9
+set right -1e9
+foreach name $p2_top {
+    lassign [bar_box $name vbpc] xl - xr
+    set left [expr {min($left, $xl)}]
+    set right [expr {max($right, $xr)}]
+}
+lay::wire1h $y_vbpc_strip $left [expr {max($x_vbpc + 0.25, $right)}]
 
 # power-down devices inside the second pmos row
 set y_join [expr {max([bar_mid MI1 pd], $y_pdb) + 0.7}]
@@ -689,17 +731,12 @@ foreach {name net y_to} [list MS6 vbpc $y_vbpc_strip MS5 vbp $y_vbp] {
 lay::wire2 $y_pd_track $x_pd $x_pd_riser
 lay::wire2 $y_pdb_track $x_pdb $x_pdb_riser
 
-# tracks above the nmos switches and below the nmos bias devices
+# tracks above the nmos switches
 set y_a [lay::g [expr {$y_n1 + [tallest $switches] + 0.5}]]
 set tracks_a [list vbnc $y_a cmfb [expr {$y_a + 0.6}] pdb [expr {$y_a + 1.2}] \
     ibias [expr {$y_a + 1.8}] vbcm [expr {$y_a + 2.4}]]
 if {[dict get $tracks_a vbcm] + 0.15 > $nmos_ring_top - 0.3} {error "no room for the tracks above the nmos switches"}
-set y_b [lay::g [expr {$nmos_ring_bottom + $ring_width + 0.5}]]
-set tracks_b [list vbp $y_b vbcm [expr {$y_b + 0.6}]]
-set n2_bottom 1e9
-foreach name {MB1 MB2 MN5} {set n2_bottom [expr {min($n2_bottom, [geometry $name y0])}]}
-if {[dict get $tracks_b vbcm] + 0.15 > $n2_bottom - 0.4} {error "no room for the tracks below the nmos bias devices"}
-array set lane_x [list vbnc $x_vbnc cmfb $x_cmfb pdb $x_pdb ibias $x_ibias vbcm $x_vbcm vbp $x_vbp]
+array set lane_x [list vbnc $x_vbnc cmfb $x_cmfb pdb $x_pdb ibias $x_ibias vbcm $x_vbcm]
 foreach {name net} {MS3 vbnc MS4 cmfb MI2 pdb MS1 ibias MS2 vbcm} {
     set x [column $name $net]
     set y [dict get $tracks_a $net]
@@ -707,42 +744,45 @@ foreach {name net} {MS3 vbnc MS4 cmfb MI2 pdb MS1 ibias MS2 vbcm} {
     lay::stack12 $x $y
     lay::wire2 $y $x $lane_x($net)
 }
-foreach {name net} {MB2 vbp MN5 vbcm} {
-    set x [column $name $net]
-    set y [dict get $tracks_b $net]
-    lay::wire1v $x [expr {$y - 0.15}] [expr {[geometry $name y0] + 0.02}] 0.21
-    lay::stack12 $x $y
-    lay::wire2 $y $x $lane_x($net)
-}
+# vbcm comes down onto the gate bar of MN5
+lassign [bar_box MN5 vbcm] left - right
+set x [lay::g [expr {min(max($x_vbcm, $left + 0.25), $right - 0.25)}]]
+set y_mn5 [bar_mid MN5 vbcm]
+lay::stack12 $x $y_mn5
+lay::wire2 $y_mn5 $x $x_vbcm
 
-# vbnc drops onto its strip beside M5a
+# vbnc drops onto its strip beside M5a, and an open drop beside M5b mirrors it for fb
 set x [lay::g [expr {$x0(M5a) - 0.45}]]
 lay::wire2 [dict get $tracks_a vbnc] $x_vbnc $x
-lay::rect m2 [expr {$x - 0.15}] [expr {$y_vbnc - 0.15}] [expr {$x + 0.15}] [dict get $tracks_a vbnc]
-lay::via1 $x $y_vbnc
+foreach x [list $x [expr {-$x}]] {
+    lay::rect m2 [expr {$x - 0.15}] [expr {$y_vbnc - 0.15}] [expr {$x + 0.15}] [dict get $tracks_a vbnc]
+    lay::via1 $x $y_vbnc
+}
 
 # long lanes of the bias nets
 lane vbnc $x_vbnc [list [dict get $tracks_a vbnc] [rails_y MP4c vbnc]]
-lane vbcm $x_vbcm [list [dict get $tracks_b vbcm] [dict get $tracks_a vbcm] [rails_y MP5c vbcm]]
+lane vbcm $x_vbcm [list $y_mn5 [dict get $tracks_a vbcm] [rails_y MP5c vbcm]]
 lay::stack13 $x_vbp $y_vbp
-lane vbp $x_vbp [list [dict get $tracks_b vbp]] [list $y_vbp]
-set y [expr {[geometry MB3 y0] + [fw MB3] / 2.0}]
-lay::stack13 [column MB3 vbpc] $y v
-if {$x_vbpc != [column MB3 vbpc]} {
-    lay::rect m3 [expr {[column MB3 vbpc] - 0.15}] [expr {$y - 0.15}] [expr {$x_vbpc + 0.15}] [expr {$y + 0.15}]
+lane vbp $x_vbp [rails_y mirrors_n vbp] [list $y_vbp]
+set y [rails_y mirrors_n vbpc]
+lay::stack13 [column mirrors_n vbpc] $y v
+if {$x_vbpc != [column mirrors_n vbpc]} {
+    lay::rect m3 [expr {[column mirrors_n vbpc] - 0.15}] [expr {$y - 0.15}] [expr {$x_vbpc + 0.15}] [expr {$y + 0.15}]
 }
 lay::stack13 $x_vbpc $y_vbpc_strip
 lane vbpc $x_vbpc {} [list $y $y_vbpc_strip]
-# MB3 takes ibias along the channel between the nmos rows
+# ibias rises from the bias sinks and runs along the channel between the nmos rows to the switches
 set y_across [lay::g [expr {$y_n2_top + $channel / 2.0}]]
-lay::stack13 $x_ibias $y_ibias
-lane ibias $x_ibias [list $y_across [dict get $tracks_a ibias]] [list $y_ibias]
-set x [bar_centre MB3 ibias]
+set x [column mirrors_n ibias]
+lay::stack13 $x $y_ibias
+lane ibias $x [list $y_across] [list $y_ibias]
 lay::wire2 $y_across $x_ibias $x
-lay::rect m2 [expr {$x - 0.15}] [expr {$y_ibias - 0.15}] [expr {$x + 0.15}] $y_across
-lay::via1 $x $y_ibias
+lane ibias $x_ibias [list $y_across [dict get $tracks_a ibias]]
 lay::stack13 $x_cmfb $y_cmfb
 lane cmfb $x_cmfb [list [dict get $tracks_a cmfb]] [list $y_cmfb]
+# an open lane beside M5b mirrors it, as the cmfb strip does
+lay::stack13 [expr {-$x_cmfb}] $y_cmfb
+lane cmfb [expr {-$x_cmfb}] {} [list $y_cmfb [dict get $tracks_a cmfb]]
 lay::stack13 $x_pd $y_pd
 lane pd $x_pd [list $y_pd_track] [list $y_pd]
 lane pdb $x_pdb [list [dict get $tracks_a pdb] $y_pdb_track]
@@ -763,8 +803,8 @@ lassign [extent {pair}] pair_left pair_right
 lassign [extent [concat $row_n1 $row_n2]] n_left n_right
 
 # wells and rings
-set vdd_ring_left [expr {min($p_left - $ring_gap, $x_vbp - 0.5) - $ring_width}]
-set vdd_ring_right [expr {max($p_right + $ring_gap, $x_vbpc + 0.5) + $ring_width}]
+set vdd_ring_left [expr {$p_left - $ring_gap - $ring_width}]
+set vdd_ring_right [expr {max($p_right + $ring_gap, $x_vbpc + 0.5, $x_vbp + 0.5) + $ring_width}]
 lay::ring n $vdd_ring_left $vdd_ring_bottom $vdd_ring_right [expr {$vdd_ring_top + $ring_width}]
 if {$p_tie} {
     lay::tie n [expr {$y_p2_top + 1.62}] $vdd_ring_left $vdd_ring_right
@@ -799,7 +839,7 @@ lay::pin outp m3 $port_x(outp) $y_channel
 lay::pin outn m3 $port_x(outn) $y_channel
 lay::pin cmfb m1 0.0 $y_cmfb
 lay::pin vbcm m3 $x_vbcm $y_channel
-lay::pin ibias m1 [lindex [bar_box MB1 ibias] 0] $y_ibias
+lay::pin ibias m1 [lindex [bar_box mirrors_n ibias] 0] $y_ibias
 lay::pin pd m3 $x_pd [mid $y_pd $y_pd_track]
 
 lay::finish $build lpf_ota

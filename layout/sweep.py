@@ -22,7 +22,8 @@ from gelric.topology import NMOS, OTA_DEVICES  # noqa: E402
 MODEL = {device.name: device.model for device in OTA_DEVICES}
 SHORTEST = {NMOS: 0.45}
 # devices that the layout draws in one row, or as mirror images, keep one finger size
-GROUPS = (("M1a", "M1b"), ("M7a", "M7b", "M0"), ("M3a", "M3b"), ("M5a", "M5b"), ("M9a", "M9b"))
+GROUPS = (("M1a", "M1b"), ("M7a", "M7b", "M0"), ("M3a", "M3b"), ("M5a", "M5b"), ("M9a", "M9b"),
+          ("MB1", "MB2", "MB3"), ("MP2", "MP4", "MP5"))
 
 
 def text_of(sizes):
@@ -62,7 +63,8 @@ def check(name, sizes, folder, patch=None):
     home.mkdir()
     environment = {"HOME": str(home), "PATH": subprocess.os.environ["PATH"],
                    "PDK_ROOT": subprocess.os.environ.get("PDK_ROOT", "/opt/pdk")}
-    built = subprocess.run(["make", "-s", "schematic", "views"], cwd=copy, env=environment,
+    # not views: its rebuilt step needs the tables and a [prediction] that these sets lack
+    built = subprocess.run(["make", "-s", "schematic", "netlist", "layout"], cwd=copy, env=environment,
                            capture_output=True, text=True)
     if built.returncode:
         reason = (built.stderr.strip().splitlines() or ["no message"])[-1]

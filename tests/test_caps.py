@@ -296,15 +296,18 @@ def test_a_unit_outside_the_table_fails(values):
 
 @pytest.mark.parametrize("old, new, message", [
     ("[prediction.ff_cold]\n", "[prediction.ff_colder]\n", "prediction.ff_cold.gain_mid_db must be"),
-    ("gain_mid_db = 80.83", "gain_mid_db = \"80.83\"", "prediction.tt.gain_mid_db must be"),
-    ("gain_mid_db = 80.83", "gain_mid_db = nan", "prediction.tt.gain_mid_db must be"),
-    ("gain_mid_db = 80.83", "gain_mid_db = -80.83", "prediction.tt.gain_mid_db must be"),
-    ("gain_mid_db = 80.83", "gain_mid = 80.83", "prediction.tt.gain_mid_db must be"),
+    ("gain_mid_db = TT", "gain_mid_db = \"TT\"", "prediction.tt.gain_mid_db must be"),
+    ("gain_mid_db = TT", "gain_mid_db = nan", "prediction.tt.gain_mid_db must be"),
+    ("gain_mid_db = TT", "gain_mid_db = -TT", "prediction.tt.gain_mid_db must be"),
+    ("gain_mid_db = TT", "gain_mid = TT", "prediction.tt.gain_mid_db must be"),
     ("[prediction.", "[predictions.", "no \\[prediction\\]"),
     ('cell = "lpf_ota"', 'cell = "lpf_ota', "lpf_ota.sizes.toml: "),
 ])
 def test_garbled_ota_gains_fail(tmp_path, old, new, message):
     text = OTA_SIZES.read_text()
+    # TT stands for the committed gain at tt, whatever the sizing gave
+    tt = tomllib.loads(text)["prediction"]["tt"]["gain_mid_db"]
+    old, new = old.replace("TT", f"{tt:.2f}"), new.replace("TT", f"{tt:.2f}")
     assert old in text
     path = tmp_path / "lpf_ota.sizes.toml"
     path.write_text(text.replace(old, new))

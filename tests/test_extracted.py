@@ -23,6 +23,14 @@ def test_couplings_count_both_ends():
     assert ("inp", "inp") not in found
 
 
+def test_a_single_underscore_stays_in_the_name():
+    # a_1 and a_2 are two nets; only __ starts a piece
+    text = "\n".join([".subckt under a_1 a_2 vss", "Cw0 a_1__label0xt0 a_2__label1xt0 0.4f",
+                      "Cw1 a_1__label0xt0 a_1__label0xt3 0.9f", "Cw2 a_2 vss 0.3f", ".ends under"])
+    assert extracted.couplings(text, "under")["a_1", "a_2"] == pytest.approx(0.4)
+    assert extracted.totals(text, "under") == pytest.approx({"a_1": 0.4, "a_2": 0.7, "vss": 0.3})
+
+
 def test_only_the_named_subcircuit_is_read():
     assert extracted.totals(CASE, "other") == pytest.approx({"a": 1000.0, "b": 1000.0})
     assert "a" not in extracted.totals(CASE, "pair")
@@ -83,3 +91,43 @@ def test_nets_command_fails_on_a_missing_net_or_cell(arguments, words):
     done = run_nets(str(CASE_PATH), *arguments)
     assert done.returncode != 0
     assert words in done.stderr
+
+
+def test_between_reads_each_pair_in_either_order():
+    found = extracted.between(CASE, "pair", [("inp", "inn"), ("inn", "inp"), ("vss", "inp"), ("outp", "inn")])
+    assert found == pytest.approx({("inp", "inn"): 0.25, ("inn", "inp"): 0.25, ("vss", "inp"): 1.5, ("outp", "inn"): 0.0})
+
+
+def test_between_fails_on_a_missing_net():
+    with pytest.raises(extracted.ExtractedError, match="no net fa, fb in the extracted pair"):
+        extracted.between(CASE, "pair", [("fb", "inp"), ("inn", "fa")])
+
+
+def run_couplings(*arguments):
+    return subprocess.run([sys.executable, "-m", "gelric", "couplings", *arguments], cwd=ROOT, capture_output=True,
+                          text=True)
+
+
+def test_couplings_command_prints_each_pair():
+    done = run_couplings(str(CASE_PATH), "inp:inn", "inp:vss", "--cell", "pair")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["inp", "inn", "0.250", "fF", "inp", "vss", "1.500", "fF"]
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["inp:fa", "--cell", "pair"], "no net fa"),
+    (["inp:inn"], "0 subcircuits named lpf_ota"),
+    (["inp", "--cell", "pair"], "not two nets"),
+    (["inp:inn:vss", "--cell", "pair"], "not two nets"),
+    (["inp:inp", "--cell", "pair"], "not two nets"),
+    (["inp:", "--cell", "pair"], "not two nets"),
+])
+def test_couplings_command_fails_on_a_missing_net_cell_or_garbled_pair(arguments, words):
+    done = run_couplings(str(CASE_PATH), *arguments)
+    assert done.returncode != 0
+    assert words in done.stderr
+
+
+def test_an_empty_subcircuit_reads_as_not_extracted():
+    with pytest.raises(extracted.ExtractedError, match="holds no capacitor"):
+        extracted.totals(".subckt bare a b\n.ends bare\n" + CASE, "bare")

@@ -1,12 +1,13 @@
 import math
 import re
+import tempfile
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from gelric import check, corners, lookup, run, sizes, sizing, tables
+from gelric import check, corners, lookup, run, sizes, sizing, spice, tables
 from gelric.topology import NMOS, OTA_DEVICES, PMOS
 from shared import literal
 
@@ -464,3 +465,90 @@ def test_predict_follows_the_swing_of_the_targets(monkeypatch):
     wide = sizing.Targets({**targets.values, "swing": 1.1}, targets.roles, targets.fixed, targets.point)
     sizing.predict({}, "tt", 3.3, wide, network={"cload": 0.5e-12})
     assert asked == [-2.2, -1.1, 0.0, 1.1, 2.2]
+
+
+# the replica and the bias mirrors
+
+@pytest.mark.parametrize("name", POINTS)
+def test_mirrors_share_their_size_and_the_replica_meets_its_sigma(checked, name):
+    result = checked(name)[1]
+    found, notes = result["sizes"], result["notes"]
+    targets = sizing.load_targets(TARGETS, name)
+    for group in (("MB1", "MB2", "MB3"), ("MP2", "MP4", "MP5")):
+        assert {found[device]["ng"] for device in group} == {int(targets.mirror)}, group
+        assert len({(found[device]["w"], found[device]["l"]) for device in group}) == 1, group
+    replica = found["MN5"]
+    sigma = 1e3 * sizing.pelgrom(NMOS) / math.sqrt(replica["w"] * replica["l"])
+    assert notes["MN5"]["sigma_mv"] == pytest.approx(sigma)
+    assert sigma <= targets.roles["replica"]["sigma_mv"]
+
+
+def test_kit_coefficients():
+    assert sizing.pelgrom(NMOS) == pytest.approx(0.007)
+    assert sizing.pelgrom(PMOS) == pytest.approx(0.0045)
+
+
+@pytest.mark.parametrize("text, words", [
+    (".param sg13g2_hv_pmos_delvto_mm = 0.0045\n", "0 values of sg13g2_hv_nmos_delvto_mm"),
+    (".param sg13g2_hv_nmos_delvto_mm = 0.007\n.param sg13g2_hv_nmos_delvto_mm = 0.008\n", "2 values of"),
+    (".param sg13g2_hv_nmos_delvto_mm = 0.007x\n", "not a number"),
+    (".param sg13g2_hv_nmos_delvto_mm = -0.007\n", "must be a positive number"),
+    (".param sg13g2_hv_nmos_delvto_mm = 0\n", "must be a positive number"),
+    ("* .param sg13g2_hv_nmos_delvto_mm = 0.007\n", "0 values of"),
+])
+def test_garbled_kit_coefficient_fails(tmp_path, text, words):
+    path = tmp_path / "mismatch.lib"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=words):
+        sizing.pelgrom(NMOS, path)
+
+
+def test_missing_kit_coefficient_file_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="mismatch.lib"):
+        sizing.pelgrom(NMOS, tmp_path / "mismatch.lib")
+
+
+def test_unknown_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(sizing.SizingError, match="no kit"):
+        sizing.pelgrom(NMOS)
+
+
+def square_law(lengths):
+    """area_at of a replica whose width grows with its length, 0.8 um of width for each um of length"""
+    def area_at(length):
+        lengths.append(length)
+        return 0.8 * length * length
+    return area_at
+
+
+@pytest.mark.parametrize("least, length, area", [
+    (3.2, 2.0, 3.2), (12.25, 4.0, 12.8), (12.8, 4.0, 12.8), (12.8 + 1e-9, 4.5, 16.2), (79.9, 10.0, 80.0),
+])
+def test_replica_takes_the_first_length_that_reaches_the_area(least, length, area):
+    asked = []
+    assert sizing.replica_lengths(2.0, least, 10.0, square_law(asked)) == pytest.approx((length, area))
+    assert asked[-1] == length and len(asked) <= 3
+
+
+def test_replica_past_the_longest_length_fails():
+    asked = []
+    with pytest.raises(sizing.SizingError, match="80.00 um2 at 10 um, under the 80.01 um2"):
+        sizing.replica_lengths(2.0, 80.01, 10.0, square_law(asked))
+    assert asked[-1] == 10.0
+
+
+def test_replica_sigma_meets_the_kit_mismatch():
+    """The replica's gate voltage over 40 fixed seeds of the kit's mismatch models, against sigma_mv."""
+    committed = sizes.load(ROOT / "design" / "lpf_ota.sizes.toml")["device"]["MN5"]
+    notes = tomllib.loads((ROOT / "design" / "lpf_ota.sizes.toml").read_text())["device"]["MN5"]
+    deck = "\n".join(["replica", f"xmn5 g g 0 0 sg13_hv_nmos w={committed['w']:g}u l={committed['l']:g}u ng=1 m=1",
+                      f"ib 0 g {notes['id_ua']:g}u", ".control", "op", "let vg = v(g)", "print vg", ".endc", ""])
+    corner = corners.load()["tt"]
+    samples = []
+    with tempfile.TemporaryDirectory() as folder:
+        for seed in range(1, 41):
+            found = spice.values(spice.bench_text(deck, "", corner, Path(folder) / str(seed), seed=seed))
+            samples.append(found["vg"])
+    spread = 1e3 * float(np.std(samples, ddof=1))
+    assert 0.7 * notes["sigma_mv"] < spread < 1.3 * notes["sigma_mv"]

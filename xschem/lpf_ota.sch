@@ -292,25 +292,25 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MB1
-w=1.65u
+w=1.64u
 l=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 800 0 0 {name=MB2
-w=1.65u
+w=1.64u
 l=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 800 0 0 {name=MB3
-w=1.65u
+w=1.64u
 l=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -318,7 +318,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 460 0 0 {name=MP2
 w=5.56u
 l=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -342,7 +342,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 460 0 0 {name=MP4
 w=5.56u
 l=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -366,7 +366,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 460 0 0 {name=MP5
 w=5.56u
 l=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -380,8 +380,8 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 800 0 0 {name=MN5
-w=1.6u
-l=2u
+w=3.2u
+l=4u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -23,11 +23,16 @@ refused = [
   { path = "point.fast.tau_ns", value = false, point = "fast", message = "point.fast.tau_ns must be a positive number, not False" },
   { path = "role.tail_cascode.gm_id", message = "role tail_cascode must give gm_id and l" },
   { path = "role.input.gm_id", value = 12.0, message = "role input must give l" },
-  { path = "role.reference", message = "roles must be exactly input, source, tail_cascode, sink, nmos_cascode, pmos_cascode, reference, pmos_bias_diode, nmos_bias_diode" },
-  { path = "role.nokit.l", value = 1.0, message = "roles must be exactly input, source, tail_cascode, sink, nmos_cascode, pmos_cascode, reference, pmos_bias_diode, nmos_bias_diode" },
+  { path = "role.reference", message = "roles must be exactly input, source, tail_cascode, sink, nmos_cascode, pmos_cascode, reference, pmos_bias_diode, nmos_bias_diode, replica" },
+  { path = "role.nokit.l", value = 1.0, message = "roles must be exactly input, source, tail_cascode, sink, nmos_cascode, pmos_cascode, reference, pmos_bias_diode, nmos_bias_diode, replica" },
   { path = "role.sink.l", value = 0, message = "role.sink.l must be a positive number, not 0" },
   { path = "role.nmos_cascode.gm_id", value = nan, message = "role.nmos_cascode.gm_id must be a positive number, not nan" },
   { path = "role.source.gm_id", value = true, message = "role.source.gm_id must be a positive number, not True" },
+  { path = "role.replica.sigma_mv", value = 0, message = "role.replica.sigma_mv must be a positive number, not 0" },
+  { path = "role.replica.l", value = 4.0, message = "role replica must give sigma_mv" },
+  { path = "fingers.mirror", value = 1.5, message = "fingers.mirror must be a whole number, not 1.5" },
+  { path = "fingers.mirror", value = 0, message = "fingers.mirror must be a positive number, not 0" },
+  { path = "fingers.mirror", message = "[fingers] has no mirror" },
   { path = "fixed.MS6", message = "fixed devices must be exactly MI1, MI2, MS1, MS2, MS3, MS4, MS5, MS6" },
   { path = "fixed.MS7.w", value = 1.0, message = "fixed devices must be exactly MI1, MI2, MS1, MS2, MS3, MS4, MS5, MS6" },
   { path = "fixed.MI1.l", message = "fixed.MI1 must give w and l" },
@@ -46,6 +51,7 @@ accepted = [
   { path = "settling.feedback", value = 0.999 },
   { path = "levels.ibias_ua", value = 1e-9 },
   { path = "current.budget_ua", value = 81 },
+  { path = "fingers.mirror", value = 1 },
   { path = "point.fast.vdd", value = 3.465, point = "fast" },
 ]
 

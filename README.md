@@ -16,7 +16,7 @@ Sign-off of the cells, with layouts built from source:
 
     make signoff
 
-`python3 -m gelric tables` sweeps the kit's devices into gm/ID and capacitor tables in `build/tables`, `python3 -m gelric size` writes `design/lpf_ota.sizes.toml`, `design/lpf_cmfb.sizes.toml` and `design/lpf.sizes.toml` from the targets in `design/lpf.toml` and the tables, `python3 -m gelric caps` writes the filter's capacitors, trim codes and predicted gain and alpha at every corner into `design/lpf.caps.toml`, and `python3 -m gelric check baseline low_power fast` compares the predictions of three sizing points with ngspice (`doc/gelric.rst`). `make views` builds the netlists, the layouts, and the sizes and schematics that gelric regenerates, into `build/`. The schematics `xschem/lpf_ota.sch` and `xschem/lpf_cmfb.sch` are drawn in xschem, `xschem/lpf.sch` is placed and wired by `xschem/draw_lpf.py` (`make draw`), and `python3 -m gelric write --sizes FILE [FILE]` (or `make schematic`) writes only the device and capacitor sizes of the sizes files into the sheet of their cell. `python3 -m gelric run BENCH` runs `ota_ac`, `settle`, `startup`, `hold`, `supply`, `fbgain`, `powerdown` or `step` across the corners. `python3 -m gelric op --corner CORNER --param NAME=VALUE` prints the operating point of every OTA device, and `python3 -m gelric nets NETLIST NET ...` the wiring capacitance of nets of an extracted netlist. `python3 layout/sweep.py` builds the layout at other sizes and runs DRC and LVS on each.
+`python3 -m gelric tables` sweeps the kit's devices into gm/ID and capacitor tables in `build/tables`, `python3 -m gelric size` writes `design/lpf_ota.sizes.toml`, `design/lpf_cmfb.sizes.toml` and `design/lpf.sizes.toml` from the targets in `design/lpf.toml` and the tables, `python3 -m gelric caps` writes the filter's capacitors, trim codes and predicted gain and alpha at every corner into `design/lpf.caps.toml`, and `python3 -m gelric check baseline low_power fast` compares the predictions of three sizing points with ngspice (`doc/gelric.rst`). `make views` builds the netlists, the layouts, and the sizes and schematics that gelric regenerates, into `build/`. The schematics `xschem/lpf_ota.sch` and `xschem/lpf_cmfb.sch` are drawn in xschem, `xschem/lpf.sch` is placed and wired by `xschem/draw_lpf.py` (`make draw`), and `python3 -m gelric write --sizes FILE [FILE]` (or `make schematic`) writes only the device and capacitor sizes of the sizes files into the sheet of their cell. `python3 -m gelric run BENCH` runs `ota_ac`, `settle`, `startup`, `hold`, `supply`, `fbgain`, `powerdown` or `step` across the corners. `python3 -m gelric op --corner CORNER --param NAME=VALUE` prints the operating point of every OTA device, `python3 -m gelric nets NETLIST NET ...` the wiring capacitance of nets of an extracted netlist, and `python3 -m gelric couplings NETLIST NET:OTHER ...` the capacitance between pairs of its nets. `python3 layout/sweep.py` builds the layout at other sizes and runs DRC and LVS on each.
 
 ## Tools
 
