@@ -243,7 +243,7 @@ Checked and holding, in the reviewer's runs: the phase window (6.500 to 6.990 us
 Review of the landed sizing and lpf_cmfb
 ----------------------------------------
 
-A reviewer who had no part in them read main at commit d2df7c2 (the sizing, the lookups, ``lpf_cmfb`` and its benches), compared the lookups with direct operating points at the five corners, and ran the benches with changes of the reviewer's own. Rows C1 and C4 of that review are taken up below. Its other rows (C2 and C3 on the cells' layouts and the sinks' replica, G1 to G4 on the lookups, P1 on the tables' listed miss) are open and each has a row in ``signoff/pending``.
+A reviewer who had no part in them read main at commit d2df7c2 (the sizing, the lookups, ``lpf_cmfb`` and its benches), compared the lookups with direct operating points at the five corners, and ran the benches with changes of the reviewer's own. Rows C1 to C4 of that review are taken up below. Its other rows (G1 to G4 on the lookups, P1 on the tables' listed miss) are open and each has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -257,10 +257,20 @@ A reviewer who had no part in them read main at commit d2df7c2 (the sizing, the 
      - At tt on the schematic netlists of ``settle``, with the inputs held, the differential output moved +221 uV at +0.8 V and +389 uV at +1.6 V in every p1, because the gates of ``lpf_cmfb`` to the outputs (MON, MOP) and to ``cmfb`` (MF) opened on p2 together with the virtual-ground switches. ``settling`` ends with p2 and never saw it.
      - MON, MOP and MF work on p2d and p2db, 5 ns behind p2, in the schematic, the symbol, the layout and the benches. The ``hold`` bench and the project's ``hold`` row bound the move from the end of p2 to the end of p1 at 16 uV at -1.6, -0.8, +0.8 and +1.6 V. The fault ``cmfb_p2_undelayed`` drives those gates from p2 again.
      - The ``hold`` row, 0.43 to 0.89 uV at the five corners and at most 1.0 uV at the nine crossings on the extracted cells (commit 3961cea). Under the fault it reads 221 to 321 uV at every corner. ``tests/test_hold.py`` holds the measurement and compares the bench with a deck written apart (394 against 398 uV with the fault, 0.80 against 0.79 uV as drawn).
+   * - C2
+     - The extracted ``lpf_cmfb`` held 24.6 fF from outp to outn, 17.6 fF from rop to ron and 14.5 fF from rgp to rgn, on tracks 0.55 um apart. The schematic OTA with the extracted cell settled in 284.3 ns at tt, against 267.8 ns with both on the schematic and 274.5 ns with those couplings removed.
+     - In both channels the n half's tracks lie on one side of ``cmfb`` and the p half's on the other, so ``cmfb`` runs between the nets of every pair, and a vss row runs between the two join rows of each pair. The couplings fall to 7.35, 4.85 and 3.15 fF, and the schematic OTA with the extracted cell settles in 278.1 ns at tt instead of 284.7 ns (rerun of the failing case). A vss track between each pair instead gave about the same couplings for 8 % more area and settled slower.
+     - ``doc/lpf_cmfb.rst`` (Layout), from ``python3 -m gelric couplings`` on ``signoff extract`` at commits 823ce5a and 3c0774d, with a second figure summed with awk. The generator refuses a channel order that puts a net on the wrong side of ``cmfb``.
+   * - C3
+     - Ten fixed seeds at tt gave an output common-mode offset with a sigma of 4.8 mV (-10.2 to +5.2 mV at the end of p2, up to +11.1 mV in p1), mostly from the replica MN5 at 1.6/2 um. MB1 and MB3 sat 50 um apart and MP2 50 to 53 um from MP4 and MP5, each a single finger with no dummy.
+     - gelric sizes MN5 from a sigma target (``[role.replica]`` of ``design/lpf.toml``, 2.0 mV) and the kit's coefficient: 3.20/4 um, 1.96 mV, sized at the operating point so that vbcm equals cmfb. The mirror devices have two fingers and sit in two matched rows with end dummies (MB2, MB1, MB3 and MP4, MP2, MP5, 4.76 um from centroid to centroid), MN5 beside the sinks with end dummies, and the cmfb and vbnc strips and the pa, pb, fa and fb lanes are mirrored. The ten seeds give a sigma of 3.26 mV on the schematic (4.87 mV before, same draws) and 4.03 mV extracted (5.47 mV before). The OTA grew from 4245 to 5556 um2.
+     - ``test_mirrors_share_their_size_and_the_replica_meets_its_sigma``, ``test_replica_takes_the_first_length_that_reaches_the_area`` and ``test_replica_sigma_meets_the_kit_mismatch`` (40 seeds of MN5 alone against the hand figure) in ``tests/test_sizing.py``; the statistics in ``doc/lpf_cmfb.rst`` (Mismatch) and the balance in ``doc/lpf_ota.rst``.
    * - C4
      - The page said the delayed p1d limits the offset, but settled offsets with no delay or with the order reversed were no larger, and in p1 the common mode sat 5 to 7 mV above its p2 value.
      - The page gives the offset at the end of p2 and of p1 from ``startup``, which now prints both, and the cause from runs with each group of switches ideal. With the gates to the outputs on p2d the delay lowers the worst offset at the end of p2 over tt, ss_hot and ff_cold from 6.51 to 5.50 mV (the review's finding was made before that change). The p1 step is MF's charge on ``cmfb``, 3.4 to 5.6 mV.
      - ``deviation_p1_vss_mv`` and ``deviation_p1_vdd_mv`` of ``startup`` in every sign-off run, and ``doc/lpf_cmfb.rst``.
+
+The same review found that cutting a net's name at the first ``_`` instead of at ``__`` passed ``make test``, because no case held a net with a single underscore in its name. ``test_a_single_underscore_stays_in_the_name`` in ``tests/test_extracted.py`` now fails on it.
 
 Four bugs planted one at a time in copies of ``gelric/cmfb.py`` had passed ``make test`` (the output gate's time constant taken as the least over the levels and corners, the ``refresh`` note written as Cr/(Cs + Cr), the check that a share is under 1 applied to ``division`` only, and the search over refresh counts stopping short of 2 Cs). ``tests/test_cmfb.py`` now fails on each of them.
 

@@ -36,6 +36,9 @@ Commands
    * - ``python3 -m gelric nets NETLIST NET ...``
      - an extracted netlist
      - the wiring capacitance of the nets
+   * - ``python3 -m gelric couplings NETLIST NET:OTHER ...``
+     - an extracted netlist
+     - the capacitance between each pair of nets, the pieces of each net joined
 
 ``make tables``, ``make sizes`` and ``make schematic`` run the tables, size, caps and write commands. ``make draw`` places and wires ``xschem/lpf.sch`` and ``xschem/lpf.sym`` with ``xschem/draw_lpf.py`` and sizes the sheet. In CI, ``make views`` sizes the cells again into ``build/design`` and writes their sheets into ``build/xschem``, and the sign-off's rebuilt check holds all seven files to the committed ones.
 
@@ -95,7 +98,9 @@ Sizing
 
 The targets are in ``design/lpf.toml``. The settling load, feedback factor, differential slew rate and closed-loop time constant give the tail current (slew rate times load) and the input pair's gm (load over feedback factor and time constant), so the pair's gm/ID follows. Each branch of PMOS sources and cascodes carries half the tail current. The gm/ID and length of the other roles are held in the file, except the lengths of the two cascodes, which are searched.
 
-The headroom at each end of the output swing is split evenly between the two devices of the stack, on top of their Vdsat at the chosen gm/ID. The top is taken at the low end of the supply range (3.135 V), because the bias diode fixes VSD of the PMOS sources and the output stack loses the whole supply step. The widths come from ID/W at each device's gm/ID, length and expected VDS and VSB. Fingers are at most 10 um wide, and their counts follow the layout generator: the PMOS sources a multiple of four, the tail twice the sources with the same finger, the sinks and the input pair even. The bias generator holds scaled copies of the sources, cascodes and sinks at 2 uA and two diodes, MP3 and MN4, whose widths put vbpc and vbnc where the headroom split wants them. A narrow diode is sized from its own table.
+The headroom at each end of the output swing is split evenly between the two devices of the stack, on top of their Vdsat at the chosen gm/ID. The top is taken at the low end of the supply range (3.135 V), because the bias diode fixes VSD of the PMOS sources and the output stack loses the whole supply step. The widths come from ID/W at each device's gm/ID, length and expected VDS and VSB. Fingers are at most 10 um wide, and their counts follow the layout generator: the PMOS sources a multiple of four, the tail twice the sources with the same finger, the sinks and the input pair even. The bias generator holds scaled copies of the sources, cascodes and sinks at 2 uA and two diodes, MP3 and MN4, whose widths put vbpc and vbnc where the headroom split wants them. A narrow diode is sized from its own table. The mirror devices of the bias generator (MB1 to MB3 and MP2, MP4, MP5) have the finger count ``mirror`` of ``[fingers]``, two, so that each group shares one diffusion in the layout with its sources between the devices.
+
+The sinks' replica MN5 sets vbcm, the level that ``lpf_cmfb`` refreshes its capacitors to, so its threshold mismatch against the sinks moves the output common mode one to one. It is sized last. gelric solves the operating point at tt with every other device sized, takes the sinks' gate voltage there and the current that MP5 gives at that voltage, and sizes MN5 as a diode that draws that current at that voltage, which puts vbcm on cmfb. Its length starts at the sinks' length and steps up by 0.5 um until the width times the length reaches (A_VT / sigma)^2, where sigma is ``sigma_mv`` of ``[role.replica]`` and A_VT is the kit's coefficient ``sg13g2_hv_nmos_delvto_mm`` (7 mV um) from its mismatch library. The target of 2.0 mV gives MN5 3.20/4 um, 1.96 mV, where the sinks' length of 2 um gave 1.6/2 um and 3.9 mV. The sizes file notes ``sigma_mv`` beside MN5. Over 40 fixed seeds of the kit's mismatch models at tt (seeds 1 to 40) the replica's gate voltage alone spreads by 1.76 mV, 10 % under the hand figure, and ``test_replica_sigma_meets_the_kit_mismatch`` in ``tests/test_sizing.py`` holds the two within 30 %.
 
 The cascode lengths are stepped along the grid, both together, and the shortest pair whose predicted least gain over the swing is at least the target plus a guard (72 + 2 dB) at every corner and at 3.135 V at the hot corners is kept. The sizing fails when no length reaches it or when the predicted vdd current passes the 80 uA budget at any row.
 

@@ -70,19 +70,19 @@ Circuit
      - 39.04/2, 4 and 51.42/1, 6
    * - MB1, MB2, MB3
      - reference diode and bias sinks
-     - 1.65/2
+     - 1.64/2, 2
    * - MP2, MP2c
      - cascoded PMOS reference for vbp
-     - 5.56/2 and 7.32/1
+     - 5.56/2, 2 and 7.32/1
    * - MP3
      - PMOS diode for the cascode bias vbpc
      - 1.87/5
    * - MP4, MP4c, MN4
      - branch for the NMOS cascode bias vbnc
-     - 5.56/2, 7.32/1 and 0.89/10
+     - 5.56/2, 2, 7.32/1 and 0.89/10
    * - MP5, MP5c, MN5
-     - branch for vbcm
-     - 5.56/2, 7.32/1 and 1.6/2
+     - branch for vbcm, MN5 the replica of the sinks
+     - 5.56/2, 2, 7.32/1 and 3.20/4
    * - MI1, MI2, MS1 to MS6
      - power-down inverter and switches
      - minimum length
@@ -143,22 +143,22 @@ The vdd current is 70.0 uA at tt with the 2 uA reference: 29.7 uA in the tail, 2
 Layout
 ------
 
-``make layout`` runs ``layout/lpf_ota.tcl`` in Magic and writes ``build/lpf_ota.gds``. The generator draws every device itself from the sizes file, so a change of size needs no edit of the script. ``python3 layout/sweep.py`` builds the cell at other sizes and runs DRC and LVS on each. At commit 95bc328 every set passed: every width halved, every width doubled, the cascodes of the fault at minimum length and 80 random sets of finger widths and lengths (``--random 20 --seed 7`` and ``--random 60 --seed 11``). With gelric's earlier sizes of 0.8 um cascodes, at commit c078f55, the design, the halved, doubled and fault sets and 10 random sets (``--random 10 --seed 7``) passed. With the sizes and generator of commit dfa33a8 the same 14 sets passed again. The random sets keep one finger size within each matched group, because the generator requires it.
+``make layout`` runs ``layout/lpf_ota.tcl`` in Magic and writes ``build/lpf_ota.gds``. The generator draws every device itself from the sizes file, so a change of size needs no edit of the script. ``python3 layout/sweep.py`` builds the cell at other sizes and runs DRC and LVS on each. At commit 95bc328 every set passed: every width halved, every width doubled, the cascodes of the fault at minimum length and 80 random sets of finger widths and lengths (``--random 20 --seed 7`` and ``--random 60 --seed 11``). With gelric's earlier sizes of 0.8 um cascodes, at commit c078f55, the design, the halved, doubled and fault sets and 10 random sets (``--random 10 --seed 7``) passed. With the sizes and generator of commit dfa33a8 the same 14 sets passed again. With the matched bias rows (commit 3c0774d) the design, halved, doubled and fault sets and 80 random sets passed (``--random 60 --seed 11`` and ``--random 20 --seed 7``). Two faults of the generator showed up on the way and were mended: the lone drains of the bias sinks fell under the metal1 area rule at the halved set's 0.41 um fingers, and three random sets ran the open cmfb lane into the vbp lane. The random sets keep one finger size within each matched group, because the generator requires it.
 
-The cell is drawn about a vertical axis at x = 0, and every a device has its b device mirrored about it. The PMOS devices sit in one n-well with an n-tap ring tied to vdd, in two rows. The upper row holds the current sources on vbp. M7a, M7b and M0 share one diffusion in the order dummy, M7a, M7b, M0, M7b, M7a, dummy (two-finger units), so the two PMOS sources and the tail share one centroid at the axis, with MP4 and MP5 to the left and MP2 to the right. Under it the cascodes on vbpc are MP5c, MP4c, M9a, M0c, MP3, M9b and MP2c, with the power-down PMOS devices between M9a and M0c. The input pair has its own n-well and n-tap ring tied to the tail. It is one row of two-finger units whose mirror image exchanges the a and b units, so that inp and inn route as mirror images. With an odd number of units a side (ten fingers) the ABBA order does that, and the two centroids sit 0.2 of a unit apart. The sizing gives twelve fingers a side, six units, for which ABBA is symmetric instead. A build with it at commit 98d309d loaded inp 1.03 fF more than inn and fa 0.82 fF more than fb (``python3 -m gelric nets`` on the extracted cell). For an even number of units a side the generator therefore picks a or b from each pair of mirrored places so that both centroids fall on the axis, which gives b a b a a a b b b a b a for six units. The NMOS devices sit in a p-tap ring tied to vss. Their upper row holds the power-down switches, M5a, MN4 and M5b. The lower row holds MB2, MB1 and MN5 on the left and MB3 beyond M5b on the right, with the folding sinks between them. The sinks are interdigitated on one diffusion centred under the pair, in ABBA units of two fingers whose two centroids coincide. An outer p-tap ring tied to vss surrounds the cell, and its outline is centred on the axis.
+The cell is drawn about a vertical axis at x = 0, and every a device has its b device mirrored about it. The PMOS devices sit in one n-well with an n-tap ring tied to vdd, in two rows. The upper row holds the current sources on vbp. M7a, M7b and M0 share one diffusion in the order dummy, M7a, M7b, M0, M7b, M7a, dummy (two-finger units), so the two PMOS sources and the tail share one centroid at the axis. To their left MP4, MP2 and MP5 share a second diffusion as vdd-drain-vdd units in the order dummy, MP4, MP2, MP5, dummy, the reference MP2 in the middle. Under it the cascodes on vbpc are MP4c, MP2c and MP5c, each under its source, then M9a, M0c, MP3 and M9b, with the power-down PMOS devices between M9a and M0c. The input pair has its own n-well and n-tap ring tied to the tail. It is one row of two-finger units whose mirror image exchanges the a and b units, so that inp and inn route as mirror images. With an odd number of units a side (ten fingers) the ABBA order does that, and the two centroids sit 0.2 of a unit apart. The sizing gives twelve fingers a side, six units, for which ABBA is symmetric instead. A build with it at commit 98d309d loaded inp 1.03 fF more than inn and fa 0.82 fF more than fb (``python3 -m gelric nets`` on the extracted cell). For an even number of units a side the generator therefore picks a or b from each pair of mirrored places so that both centroids fall on the axis, which gives b a b a a a b b b a b a for six units. The NMOS devices sit in a p-tap ring tied to vss. Their upper row holds the power-down switches, M5a, MN4 and M5b. The lower row holds the folding sinks in the middle, the replica MN5 with a dummy at each end on the left, and MB2, MB1 and MB3 on the right, on one diffusion as vss-drain-vss units in the order dummy, MB2, MB1, MB3, dummy, the diode MB1 in the middle. MN5 and the bias sinks keep clear of the fold lanes and of the sink rails carried out to them, so that fa and fb see the same, and stand at the foot of the row under the cmfb strip. The sinks are interdigitated on one diffusion centred under the pair, in ABBA units of two fingers whose two centroids coincide. An outer p-tap ring tied to vss surrounds the cell, and its outline is centred on the axis.
 
-Every matched row ends in a dummy finger at each end, on the same diffusion. Where the end column is a supply (the source row on vdd, the sinks on vss, the pair on the tail), the dummy's gate, source and drain are on that supply. The cascodes M5a, M5b, M9a and M9b end on signal nets, so their dummies take the gate, source and drain of the end column's net (fa, fb, pa, outn, pb, outp). LVS drops a dummy whose terminals are all on one net, but not one whose gate is on a supply while its source and drain are on a signal net, which is why the cascode dummies are tied to their own node. Each dummy's gate bar faces the nearest ring, which needs 0.6 um more room there.
+Every matched row ends in a dummy finger at each end, on the same diffusion. Where the end column is a supply (the source row and the bias sources on vdd, the sinks and the bias sinks on vss, the pair on the tail), the dummy's gate, source and drain are on that supply. MN5 has one finger, so its dummy beside the drain is on vbcm. The cascodes M5a, M5b, M9a and M9b end on signal nets, so their dummies take the gate, source and drain of the end column's net (fa, fb, pa, outn, pb, outp). LVS drops a dummy whose terminals are all on one net, but not one whose gate is on a supply while its source and drain are on a signal net, which is why the cascode dummies are tied to their own node. Each dummy's gate bar faces the nearest ring, which needs 0.6 um more room there.
 
-The rails of a matched pair run the whole row, so both nets carry the same metal. In the source row pa and pb lie between two tailc rails, and in the sinks fa and fb alternate, each with a vss rail beyond it, so the two nets of each pair see the same neighbours and the cmfb bar and the ibias track above are shielded from both.
+The rails of a matched pair run the whole row, so both nets carry the same metal. In the source row pa and pb lie between two tailc rails, and in the sinks fa and fb alternate, each with a vss rail beyond it, so the two nets of each pair see the same neighbours and the cmfb bar and the ibias track above are shielded from both. The lanes of pa and pb, and of fa and fb, run over the same heights, so that each crosses the other's rails as its mirror does. The cmfb and vbnc strips reach as far right of the axis as their lanes need on the left, and an open cmfb lane and an open vbnc drop beside M5b mirror the ones beside M5a.
 
 Both inputs come down from the pair's gate bars on metal3 lanes at x = -0.6 um (inp) and +0.6 um (inn), either side of the tail lane, to pins in a 2.4 um channel between the pair's n-well and the NMOS ring. The lanes run the same length, and inn's runs on above its via to the height of inp's. The filter is to reach the pins from below on metal4, as the trial below shows.
 
-At commit dfa33a8 the cell is clean in the kit's DRC deck and matches its schematic in LVS (32 devices, 10 ports) in ``signoff run signoff/lpf.toml``, and its extracted netlist (``signoff extract signoff/lpf.toml lpf_ota``) holds 306 fF of wiring capacitance. It is 67.7 um by 62.7 um, 4245 um2. With gelric's earlier 0.8 um cascodes (commit c078f55) it was 3924 um2, with the sizes before gelric (commit 95bc328) 65.3 um by 63.7 um, 4157 um2, and the landed layout (commit ef1e635) was 57.7 um by 58.9 um, 3397 um2. Centring the outline on the axis adds about 350 um2, because the bias lanes and the power-down switches lie on the left. The dummies' room and the input channel add about 310 um2 (both at commit 95bc328).
+At commit 3c0774d the cell is clean in the kit's DRC deck and matches its schematic in LVS (32 devices, 10 ports) in ``signoff run signoff/lpf.toml``, and its extracted netlist holds 314 fF of wiring capacitance (``lpf_ota.wiring_fF`` of that run). It is 88.6 um by 62.7 um, 5556 um2. At commit 823ce5a it was 67.7 um by 62.7 um, 4245 um2, with 306 fF at commit dfa33a8. Of the 1311 um2 added, the earlier generator with the new sizes (MN5 at 3.20/4 um beside the sinks, the mirrors in two fingers) took 847 um2, and the matched bias rows the other 464 um2. The PMOS bias row, 19.3 um wide beside the 43.1 um source row, sets the width, and centring the outline on the axis doubles its cost, which leaves the n-well right of the sources and the lower left corner empty. With gelric's earlier 0.8 um cascodes (commit c078f55) it was 3924 um2, with the sizes before gelric (commit 95bc328) 65.3 um by 63.7 um, 4157 um2, and the landed layout (commit ef1e635) was 57.7 um by 58.9 um, 3397 um2. Centring the outline on the axis adds about 350 um2, because the bias lanes and the power-down switches lie on the left. The dummies' room and the input channel add about 310 um2 (both at commit 95bc328).
 
 Balance of the extracted pairs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The wiring capacitance of each net to all others is the sum of the coupling capacitors of its pieces in the extracted netlist (``python3 -m gelric nets NETLIST NET ...``, on the sign-off runs of ``.ci/run`` at commits ef1e635 and 95bc328 and on ``signoff extract`` at commit dfa33a8).
+The wiring capacitance of each net to all others is the sum of the coupling capacitors of its pieces in the extracted netlist (``python3 -m gelric nets NETLIST NET ...``, on the sign-off runs of ``.ci/run`` at commits ef1e635 and 95bc328 and on ``signoff extract`` at commits dfa33a8 and 3c0774d).
 
 .. list-table::
    :header-rows: 1
@@ -168,28 +168,38 @@ The wiring capacitance of each net to all others is the sum of the coupling capa
      - 95bc328 (fF)
      - dfa33a8 (fF)
      - difference at dfa33a8 (fF)
+     - 3c0774d (fF)
+     - difference at 3c0774d (fF)
    * - inp, inn
      - 22.72, 22.69
      - 24.93, 24.91
      - 27.67, 27.64
      - +0.03
+     - 27.67, 27.65
+     - +0.02
    * - outp, outn
      - 8.88, 8.93
      - 10.00, 10.08
      - 8.53, 8.53
      - -0.01
+     - 8.50, 8.54
+     - -0.04
    * - fa, fb
      - 17.92, 17.90
      - 27.37, 27.24
      - 29.86, 29.71
      - +0.15
+     - 30.00, 29.95
+     - +0.05
    * - pa, pb
      - 9.27, 9.26
      - 14.11, 14.55
      - 16.94, 17.29
      - -0.34
+     - 16.88, 16.91
+     - -0.03
 
-Of the pa and pb difference at commit 95bc328, np4 on the left and np2 on the right, which are neighbours in mirror positions, took 0.38 fF and 0.30 fF. Most of the rest was vbpc, whose diode MP3 and whose lane to MB3 lie on the b side. The bias generator is not mirrored, so this difference stays.
+Of the pa and pb difference at commit 95bc328, np4 on the left and np2 on the right, which are neighbours in mirror positions, took 0.38 fF and 0.30 fF. Most of the rest was vbpc, whose diode MP3 and whose lane to MB3 lie on the b side. With the matched bias rows alone, fa and fb differed by +0.20 fF and pa and pb by -0.16 fF. Mirroring the cmfb and vbnc strips and the open lanes beside M5a and M5b, and running the pa and pb lanes, and the fa and fb lanes, over the same heights, brought them to +0.05 and -0.03 fF (design review C3). That balance is partly by coincidence: Magic couples wires of one layer up to 8 um apart, pa takes 0.19 fF from the np5 lane and pb 0.19 fF from the vbp lane, and outn's 0.26 fF to pdb about cancels outp's 0.20 fF to vbp. At other sizes these need not cancel, and the rest of fa's excess is the pdb lane beside M5a, which has no mirror. The power-down lanes pd and pdb lie on the left only.
 
 Inputs with mirrored exits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -277,6 +287,8 @@ Extracted netlist (``rc``), ``signoff run signoff/lpf.toml`` at commit dfa33a8:
      - 14.83
 
 ``ota_gain`` (at least 66 dB), ``ota_pm`` (at least 55 deg) and the design target ``ota_gain_margin`` (at least 72 dB) are met at every corner, and ``ota_gain_low_supply`` and ``ota_gain_margin_low_supply`` give 75.81 dB (ss_hot) and 76.02 dB (fs_hot) at 3.135 V. gelric predicted 75.93 dB at ss_hot and 3.135 V and 77.20 dB at tt, 0.12 dB and 0.04 dB above the extracted figures. Its first predictions read every device from the 10 um tables, were about 0.3 dB high, and chose 0.8 um cascodes (commit 98d309d), which gave 73.77 dB at ss_hot and 3.135 V on the extracted cell. Reading the devices with fingers under 7 um from tables of their own size moved the choice to 1 um, which is also the plan's baseline.
+
+With the bias mirrors in two fingers, MN5 at 3.20/4 um and the matched bias rows (``signoff run signoff/lpf.toml`` at commit 3c0774d) the least gain is 77.21, 75.98, 77.59, 77.80 and 76.21 dB at tt, ss_hot, ff_cold, sf_cold and fs_hot, 75.84 dB (ss_hot) and 76.06 dB (fs_hot) at 3.135 V, and the phase margin 84.68 to 85.41 deg. gelric predicts 77.26 dB at tt and 75.91 dB at ss_hot and 3.135 V.
 
 The bench also voids a run whose Tian loop gain at 1 Hz is under 20 dB or has a real part that is not positive, which a dead OTA or exchanged outputs would give. Its picks of the least gain and the least margin are held by ``tests/test_ota_ac.py`` on a behavioural stand-in of the OTA, whose weak point lies first at -1.6 V and then at +1.6 V, and whose two-pole phase margin the test works out exactly.
 

@@ -131,3 +131,8 @@ def test_couplings_command_fails_on_a_missing_net_cell_or_garbled_pair(arguments
 def test_an_empty_subcircuit_reads_as_not_extracted():
     with pytest.raises(extracted.ExtractedError, match="holds no capacitor"):
         extracted.totals(".subckt bare a b\n.ends bare\n" + CASE, "bare")
+
+
+def test_a_capacitor_after_the_ends_line_is_not_read():
+    text = CASE.replace(".ends pair\n", ".ends pair\nCx inp inn 5f\n")
+    assert extracted.couplings(text, "pair")["inp", "inn"] == pytest.approx(0.25)
