@@ -136,3 +136,7 @@ def test_an_empty_subcircuit_reads_as_not_extracted():
 def test_a_capacitor_after_the_ends_line_is_not_read():
     text = CASE.replace(".ends pair\n", ".ends pair\nCx inp inn 5f\n")
     assert extracted.couplings(text, "pair")["inp", "inn"] == pytest.approx(0.25)
+
+
+def test_a_zero_capacitance_is_read():
+    assert extracted.farads("0") == 0.0
