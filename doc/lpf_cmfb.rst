@@ -367,7 +367,7 @@ The settling time was also compared with a hand calculation at tt on the schemat
 Crossings
 ~~~~~~~~~
 
-``python3 -m gelric run settle``, ``startup`` and ``hold`` with ``--netlist build/extracted/lpf_ota.spice build/extracted/lpf_cmfb.spice`` and one ``--corner`` for each crossing of the operating ranges, at commit 3961cea:
+``python3 -m gelric run settle``, ``startup`` and ``hold`` with ``--netlist build/extracted/lpf_ota.spice build/extracted/lpf_cmfb.spice`` (from ``signoff extract``) and one ``--corner`` for each crossing of the operating ranges, at commit 3c0774d:
 
 .. list-table::
    :header-rows: 1
@@ -380,60 +380,60 @@ Crossings
      - hold_uv (uV)
    * - ss_cold
      - ss, -40 C, 3.3 V, typical
-     - 259.5
+     - 254.0
      - 16
-     - +5.18 / +9.33
-     - 0.422
+     - -2.66 / +0.80
+     - 1.242
    * - ss_cold_low
      - ss, -40 C, 3.135 V, typical
-     - 261.1
+     - 255.8
      - 15
-     - +4.83 / +8.29
-     - 0.388
+     - -2.89 / -0.01
+     - 1.234
    * - ff_cold_high
      - ff, -40 C, 3.465 V, bcs
-     - 229.3
+     - 223.8
      - 16
-     - +4.99 / +11.08
-     - 0.587
+     - -1.43 / +3.97
+     - 0.603
    * - ss_hot_high
      - ss, 85 C, 3.465 V, wcs
-     - 333.9
-     - 17
-     - -3.20 / +0.65
-     - 0.871
+     - 326.4
+     - 15
+     - +1.83 / +5.61
+     - 0.884
    * - ff_hot_low
      - ff, 85 C, 3.135 V, typical
-     - 302.1
-     - 17
-     - -3.27 / +0.75
-     - 0.782
+     - 295.3
+     - 14
+     - +3.04 / +7.12
+     - 0.819
    * - ss_hot_low
      - ss, 85 C, 3.135 V, wcs
-     - 337.1
-     - 17
-     - -3.51 / -0.66
-     - 0.655
+     - 329.9
+     - 14
+     - +1.72 / +4.65
+     - 0.696
    * - fs_hot_low
      - fs, 85 C, 3.135 V, typical
-     - 307.4
-     - 17
-     - -3.02 / +0.95
-     - 0.778
+     - 300.1
+     - 14
+     - +3.12 / +7.10
+     - 0.815
    * - ss_bcs
      - ss, 85 C, 3.3 V, bcs
-     - 282.5
-     - 17
-     - -3.19 / +0.90
-     - 0.997
+     - 275.0
+     - 15
+     - +1.96 / +6.04
+     - 1.050
    * - ff_wcs
      - ff, -40 C, 3.3 V, wcs
-     - 274.5
+     - 269.4
      - 15
-     - +4.75 / +9.42
-     - 0.425
+     - -1.50 / +2.57
+     - 0.424
 
-Every crossing holds the 400 ns of the specification and the project's ``startup`` and ``hold`` rows, so none is kept as a row. The common mode in p1 reaches +11.1 mV at ff_cold_high. No row bounds it, because the filter's output is read at the end of p2.
+Every crossing holds the 400 ns of the specification and the project's ``startup`` and ``hold`` rows, so none is kept as a row. The common mode in p1 reaches +7.1 mV at ff_hot_low and fs_hot_low (+11.1 mV at ff_cold_high at commit 3961cea, before the replica of design review C3). No row bounds it, because the filter's output is read at the end of p2.
 
 ``settling`` does not show that the feedback works. With every switch of this cell held off the bench still settled in 315.1 ns at ss_hot (design review M2, commit 39bdba4), 20 ns faster than the working cell, because the output common mode stays where the bench's ideal start put it for the few periods of the run. The ``startup`` row is what fails such a cell (30 periods, the outputs at the rails).
 
