@@ -299,12 +299,13 @@ proc middle {name} {
     return [expr {$x0($name) + [span $name] / 2.0}]
 }
 
-# from the left end of a row to the middle of the columns of a net, or to the first of them
+# from the left end of a row to the middle of the columns of a net, or to the first or last of them
 proc offset {name net {which middle}} {
     global columns sizes
     set indices [lsearch -all $columns($name) $net]
     if {$indices eq {}} {error "$name has no $net column"}
     if {$which eq "first"} {set indices [lindex $indices 0]}
+    if {$which eq "last"} {set indices [lindex $indices end]}
     set sum 0
     foreach index $indices {set sum [expr {$sum + $index}]}
     return [expr {0.15 + $sum / double([llength $indices]) * [lay::pitch [lay::size $sizes $name l]]}]
@@ -358,10 +359,8 @@ foreach name {MS4 MI2 MS1 MS2 MS3} {set x [place_left $name $x]}
 set x0(sinks) [lay::g [expr {-[span sinks] / 2.0}]]
 # the lanes of the bias nets left of the signal path, cmfb, pdb, pd and ibias clear of those the bias cascodes fix
 proc column_at {name net} {
-    global x0 columns sizes
-    set index [lsearch $columns($name) $net]
-    if {$index < 0} {error "$name has no $net column"}
-    return [lay::g [expr {$x0($name) + 0.15 + $index * [lay::pitch [lay::size $sizes $name l]]}]]
+    global x0
+    return [lay::g [expr {$x0($name) + [offset $name $net first]}]]
 }
 proc clear_of {x others} {
     foreach other $others {
@@ -380,11 +379,8 @@ foreach net {cmfb pdb pd ibias} {
     set x [expr {$x - 0.6}]
 }
 # beside the sinks, clear of the fold lanes and the sink rails carried out to them, so that fa and fb see the same
-set fold_x 1e9
-foreach index [lsearch -all $columns(M5a) fa] {
-    set x [expr {$x0(M5a) + 0.15 + $index * [lay::pitch [lay::size $sizes M5a l]]}]
-    if {abs($x) < abs($fold_x)} {set fold_x $x}
-}
+set fold_x [expr {$x0(M5a) + [offset M5a fa last]}]
+if {$fold_x >= 0} {error "M5a reaches past the axis"}
 set clear [expr {max([right sinks], abs($fold_x) + 0.15) + $gap}]
 set x0(MN5) [lay::g [expr {-$clear - [span MN5]}]]
 # the vbp lane rises from the first drain of the bias sinks, clear of M9b and of the mirror image of the cmfb lane
