@@ -274,7 +274,6 @@ The same review found that cutting a net's name at the first ``_`` instead of at
 
 Four bugs planted one at a time in copies of ``gelric/cmfb.py`` had passed ``make test`` (the output gate's time constant taken as the least over the levels and corners, the ``refresh`` note written as Cr/(Cs + Cr), the check that a share is under 1 applied to ``division`` only, and the search over refresh counts stopping short of 2 Cs). ``tests/test_cmfb.py`` now fails on each of them.
 
-
 Reading of the pending list
 ---------------------------
 
@@ -289,4 +288,4 @@ Reading of the pending list
    * - N1
      - The stretch rows ``noise`` and ``cmrr_stretch`` stood in ``signoff/pending`` as not built only, although the built filter already misses both.
      - Each row now states its miss.
-     - ``signoff/pending``.
+     - Not built yet: the noise and cmrr benches.
